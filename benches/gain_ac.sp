@@ -1,0 +1,49 @@
+gain_ac: gain stage transconductance, output resistance and gain at 1.6, 2.4 and 2.5 GHz
+.include $ROOT/blocks/doubler.spice
+.include $ROOT/benches/nodeset.inc
+
+xdut lo_p lo_n out pd trim0 trim1 trim2 vdd 0 doubler
+vdd vdd 0 {vdd}
+cload out 0 100f
+
+* LO sources in phase, so the source node follows them
+vcm cm 0 {1.1 + 0}
+vlop lo_p_source cm dc 0 ac 1
+vlon lo_n_source cm dc 0 ac 1
+rlop lo_p_source lo_p 50
+rlon lo_n_source lo_n 50
+
+* test current into the drain, off in the first run
+iprobe 0 xdut.drn dc 0 ac 0
+
+* control pins: pd low, trim at its default code 4
+vpd pd_source 0 0
+vtrim2 trim2_source 0 {vdd}
+rpd pd_source pd 1k
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 trim2_source trim2 1k
+
+.control
+save v(xdut.drn) v(xdut.xgain.gate) v(xdut.src)
+
+* VOLTAGE GAIN
+ac lin 25 1e8 2.5e9
+let gain = vm(xdut.drn) / vm(xdut.xgain.gate)
+let coupling = vm(xdut.xgain.gate) / vm(xdut.src)
+meas ac gain_100m find gain at=1e8
+meas ac gain_1g6 find gain at=1.6e9
+meas ac gain_2g4 find gain at=2.4e9
+meas ac gain_2g5 find gain at=2.5e9
+meas ac coupling_2g4 find coupling at=2.4e9
+
+* OUTPUT RESISTANCE
+alter vlop ac = 0
+alter vlon ac = 0
+alter iprobe ac = 1
+ac lin 3 5e7 2e8
+meas ac rout_ohm find vm(xdut.drn) at=1e8
+let gm_ms = ac1.gain_100m / rout_ohm * 1000
+print gm_ms
+.endc
+.end

@@ -1,0 +1,36 @@
+harmonics: doubler at 1.2 GHz input into 100 fF
+.include $ROOT/blocks/doubler.spice
+.include $ROOT/benches/nodeset.inc
+
+xdut lo_p lo_n out pd trim0 trim1 trim2 vdd 0 doubler
+vdd vdd 0 {vdd}
+cload out 0 100f
+
+* LO, two antiphase 50 Ohm sources at 1.1 V common mode
+vcm cm 0 {1.1 + 0}
+vlop lo_p_source cm sin(0 0.1 1.2g 0 0 0)
+vlon lo_n_source cm sin(0 0.1 1.2g 0 0 180)
+rlop lo_p_source lo_p 50
+rlon lo_n_source lo_n 50
+
+* control pins: pd low, trim at its default code 4
+vpd pd_source 0 0
+vtrim0 trim0_source 0 0
+vtrim1 trim1_source 0 0
+vtrim2 trim2_source 0 {vdd}
+rpd pd_source pd 1k
+rtrim0 trim0_source trim0 1k
+rtrim1 trim1_source trim1 1k
+rtrim2 trim2_source trim2 1k
+
+.control
+save v(out) i(vdd)
+
+* 30 ns for the coupling networks, then 8 whole input periods
+tran 2p 36.6667n 29n 5p
+meas tran idd_avg avg i(vdd) from=30n to=36.6667n
+let idd_ma = -idd_avg * 1000
+print idd_ma
+wrdata harmonics.dat v(out)
+.endc
+.end

@@ -1,0 +1,40 @@
+pair_dc: pair overdrive, headroom and threshold offset at the operating point
+.include $ROOT/blocks/doubler.spice
+.include $ROOT/benches/nodeset.inc
+
+xdut lo_p lo_n out pd trim0 trim1 trim2 vdd 0 doubler
+vdd vdd 0 {vdd}
+cload out 0 100f
+
+* LO parked at its common mode through its 50 Ohm sources
+vcm cm 0 {1.1 + 0}
+rlop cm lo_p 50
+rlon cm lo_n 50
+
+* control pins: pd low, trim at its default code 4
+vpd pd_source 0 0
+vtrim2 trim2_source 0 {vdd}
+rpd pd_source pd 1k
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 trim2_source trim2 1k
+
+.control
+op
+let vov_1a = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vth]
+let vov_1b = @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[vth]
+let vov_2a = @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vth]
+let vov_2b = @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[vth]
+let vov0_v = (vov_1a + vov_1b + vov_2a + vov_2b) / 4
+let peak_linear_v = sqrt(2) * vov0_v
+let vth_1 = (@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[vth]) / 2
+let vth_2 = (@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[vth]) / 2
+let dvt_mv = (vth_1 - vth_2) * 1000
+let tail_a = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[id]
+let tail_ma = (tail_a + @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[id]) * 1000
+let src_v = v(xdut.src)
+let drn_v = v(xdut.drn)
+let out_v = v(out)
+print vov0_v peak_linear_v dvt_mv tail_ma src_v drn_v out_v
+.endc
+.end

@@ -1,0 +1,34 @@
+* Doubler top level: the five blocks and the estimated wire loads between them
+
+.subckt doubler lo_p lo_n out pd trim0 trim1 trim2 vdd vss
+
+xcontrol pd trim0 trim1 trim2 seg_en0 seg_en1 seg_en2 seg_en3 seg_en4 seg_en5 seg_en6 bias_en vdd vss control
+xbias bias_en i_core i_gain i_buf vdd vss bias
+xcore lo_p lo_n src i_core seg_en0 seg_en1 seg_en2 seg_en3 seg_en4 seg_en5 seg_en6 vdd vss core
+xgain src drn i_gain vdd vss gain
+xbuffer drn out i_buf vdd vss buffer
+
+* WIRE LOADS
+* Estimates for the floorplan of core, gain and buffer in one row, at 0.2 fF/um on metal 2 and 3.
+* They go once the drawn blocks are extracted.
+cwire_lo_p lo_p vss 15f
+cwire_lo_n lo_n vss 15f
+cwire_src src vss 20f
+cwire_drn drn vss 10f
+cwire_out out vss 10f
+
+* The follower's p-well to deep n-well junction, about 25 fF on out, which the kit's nfet does not model
+cwell_out out vss 25f
+cwire_core i_core vss 20f
+cwire_gain i_gain vss 20f
+cwire_buf i_buf vss 20f
+cwire_bias_en bias_en vss 10f
+cwire_seg0 seg_en0 vss 10f
+cwire_seg1 seg_en1 vss 10f
+cwire_seg2 seg_en2 vss 10f
+cwire_seg3 seg_en3 vss 10f
+cwire_seg4 seg_en4 vss 10f
+cwire_seg5 seg_en5 vss 10f
+cwire_seg6 seg_en6 vss 10f
+
+.ends doubler

@@ -1,0 +1,78 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix.
+
+Simulator and benches
+---------------------
+
+- **Multi-finger devices carried 10 to 15% too much current in scratch runs.** Without the kit's
+  start-up file (``set ngbehavior=hsa``) ngspice bins a device with nf fingers by its total width.
+  The bias and the buffer's sink had been tuned against that. Every run now uses the kit's start-up
+  file, as signoff does; the multiplier's degeneration went from 3.95 to 3 um and the sink back to
+  20 fingers.
+- **A shell line in a deck lost its tail.** ngspice takes ``;`` as the start of a comment. Scripts
+  run as the bench's ``post`` command instead.
+- **The band bench wrote no records.** ``band_$frequency.dat`` is read as the variable
+  ``frequency.dat``. The records are now named ``band_<frequency>`` without an extension.
+- **The noise run saved nothing.** A ``save v(out)`` before ``noise`` left the noise analysis with no
+  data. The noise analysis now runs first.
+- **A figure of an earlier AC run was not found.** ``meas`` results stay in their own plot; the later
+  formula names it as ``ac1.gain_100m``.
+
+Core and gain stage
+-------------------
+
+- **The cascode gate floated at RF.** The gate line is fed from the replica through 4 kOhm, so Cgd
+  of the cascode pulled the drain pole down to 1.5 GHz and the gain at 2.4 GHz to 4.6. A 0.5 pF MIM
+  now grounds the line.
+- **M_cs ran 35% below its replica.** At L = 0.15 um DIBL is large, and the replica diode sat at
+  0.77 V of Vds against 0.22 V for M_cs. The replica now has its own cascode with its gate taken
+  above it, so both bottom devices see the same Vds.
+- **The drain pole was too low with a 115 um cascode.** Its drain junction and Cgd added 36 fF on
+  ``drn``. The cascode now runs at 30 uA/um and is 50 um wide.
+- **The source pole cost 2.3 dB of h2 with L = 0.6 um.** The pair's Cgs hangs on the source node
+  because the gates are driven from 50 Ohm. L = 0.5 um raised the pole and lowered Vov0 for the same
+  current, at the price of 10% more sigma(dVt).
+- **Output h2 was 38 to 47 mV at typical in the first cuts.** The square law overstates the pair's
+  curvature by about 1.5 dB at L = 0.5 um. The gain stage went to a wider M_cs (gm/ID 16) with
+  R_L = 700 Ohm and C_c of 2.5 pF.
+- **A series trim switch had no headroom.** See the design review.
+
+Bias
+----
+
+- **Vov0 read wrong in a DC sweep.** ``@m[vth]`` was not saved, so one value served every point.
+  The vector is saved before the sweep.
+- **The weighted difference of a Vgs/R branch and the constant-gm current was dropped.** The
+  constant-gm current spans 26 to 70 uA over the corners, so the subtraction needed large weights
+  and the resistor starved the Vgs device when cold. A weak-inversion Vgs scaled by a resistor ratio
+  replaced it.
+- **Vov0 was 0.159 V at ss_cold in the first cut.** The weak-inversion device went from 64 to 96 um
+  and the divider ratio from 1.45 to 1.6.
+- **A 20 um long pfet failed the ss model's parameter check.** The pull-up is two 10 um devices in
+  series.
+- **Re-enable at ss_cold took 0.96 us.** The first injector fed pbias into nbias, which needs a
+  PMOS and an NMOS diode in series, about 1.85 V. The injector now pulls pbias to ground.
+- **A current-sense source drifted by 3%.** ``i(vsense)`` moved over microseconds while the device
+  current stayed flat. The benches read the output device's ``[id]``.
+
+Buffer
+------
+
+- **The first follower gained only 0.82 to 0.86 at 2.4 GHz.** The output swing coupled through the
+  sink's Cgd onto the undecoupled ``i_buf`` line, the L = 0.15 um follower had gm*ro of 13 at
+  ff_hot, and C_b of 0.5 pF lost 4%. A 0.5 pF decoupling capacitor, L = 0.18 um and C_b of 0.97 pF
+  gave 0.90 to 0.92.
+- **The sink reference was too dense.** At 33 uA/um its pin reached 1.05 V at ss_hot. It now has
+  2 um fingers.
+
+Control logic
+-------------
+
+- **Yosys ``check -assert`` saw undriven outputs.** The kit cells were unknown blackboxes. The tt
+  Liberty is read with ``read_liberty -lib`` first.
+- **ABC picked an isolation buffer of the lpflow family.** The lpflow and probe cells are kept out of
+  ``abc`` with ``-dont_use``, as in the stock sky130hd flow.
+- **The no-latch check never fired.** After ``synth`` the storage cells are named ``$_DLATCH_*_``
+  and ``$_DFF_*_``. The selection now matches those names.

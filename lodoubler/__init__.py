@@ -1,0 +1,1 @@
+"""Measurements of the LO frequency doubler's testbench records."""

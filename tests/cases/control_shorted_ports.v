@@ -1,0 +1,5 @@
+module gates(a, y);
+  input a;
+  output y;
+  assign y = a;
+endmodule

@@ -23,10 +23,10 @@ xstinject pbias startup vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.
 * The divider scales it by 1.6, which puts the replica gate at its threshold plus a nearly constant
 * overdrive. A constant-gm tail would let the pair overdrive swing from 0.12 V cold to 0.25 V hot.
 xpx xdrain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 12.5 uA, same density as xp1
-xmx xdrain xtap vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.6 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 0.11 uA/um in weak inversion, at pair length so its threshold tracks xmr
+xmx xdrain xtap vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.6 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 0.11 uA/um, deep in weak inversion (below gm/ID 20 at 0.62 uA/um, nfet L 0.6 table); same length as xmr
 xrtop xdrain xtap vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 0.6 of xrbottom, trimmed so the pair overdrive is flattest over the five corners
 xrbottom xtap vss vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 1.8 uA, small against xmx
-xmr pcore xdrain vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.6 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ pair length, width sets i_core at tt through the 10/6 mirror
+xmr pcore xdrain vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.6 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 0.1 um longer than the pair, which gave the flatter Vov0 over the corners; width sets i_core at tt through the 10/6 mirror
 xpc pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ same density as xp1
 
 * OUTPUTS

@@ -34,8 +34,9 @@ Core and gain stage
 - **The source pole cost 2.3 dB of h2 with L = 0.6 um.** The pair's Cgs hangs on the source node
   because the gates are driven from 50 Ohm. L = 0.5 um raised the pole and lowered Vov0 for the same
   current, at the price of 10% more sigma(dVt).
-- **Output h2 was 38 to 47 mV at typical in the first cuts.** The square law overstates the pair's
-  curvature by about 1.5 dB at L = 0.5 um. The gain stage went to a wider M_cs (gm/ID 16) with
+- **The drain carried only 28 to 51 mV of h2 at typical in the first cuts,** too little for 50 mV at
+  the output. The square law overstates the pair's curvature by about 2 dB (8.5 mV of h2 on the
+  source at 100 MHz input against 10.7 mV). The gain stage went to a wider M_cs (gm/ID 16) with
   R_L = 700 Ohm and C_c of 2.5 pF.
 - **A series trim switch had no headroom.** See the design review.
 
@@ -50,6 +51,8 @@ Bias
   replaced it.
 - **Vov0 was 0.159 V at ss_cold in the first cut.** The weak-inversion device went from 64 to 96 um
   and the divider ratio from 1.45 to 1.6.
+- **A replica at the pair's length tracked worse.** With the pair at 0.5 um, moving the tail branch's
+  devices from 0.6 to 0.5 um took Vov0 at ss_cold from 0.167 to 0.161 V. They stay at 0.6 um.
 - **A 20 um long pfet failed the ss model's parameter check.** The pull-up is two 10 um devices in
   series.
 - **Re-enable at ss_cold took 0.96 us.** The first injector fed pbias into nbias, which needs a

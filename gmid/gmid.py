@@ -20,7 +20,7 @@ CORNERS = {
     "ff_cold": ("ff", -40),
     "ff_hot": ("ff", 85),
 }
-LENGTHS = [0.15, 0.25, 0.5, 1.0]
+LENGTHS = [0.15, 0.18, 0.25, 0.5, 0.6, 1.0]
 WIDTH = 5.0                      # one finger, um
 GM_ID_POINTS = [6, 8, 10, 12, 14, 16, 18, 20]
 

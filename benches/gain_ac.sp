@@ -16,13 +16,7 @@ rlon lo_n_source lo_n 50
 * test current into the drain, off in the first run
 iprobe 0 xdut.drn dc 0 ac 0
 
-* control pins: pd low, trim at its default code 4
-vpd pd_source 0 0
-vtrim2 trim2_source 0 {vdd}
-rpd pd_source pd 1k
-rtrim0 0 trim0 1k
-rtrim1 0 trim1 1k
-rtrim2 trim2_source trim2 1k
+.include $ROOT/benches/pins.inc
 
 .control
 save v(xdut.drn) v(xdut.xgain.gate) v(xdut.src)

@@ -13,13 +13,7 @@ vlon lo_n_source cm sin(0 0.1 1.2g 0 0 180)
 rlop lo_p_source lo_p 50
 rlon lo_n_source lo_n 50
 
-* control pins: pd low, trim at its default code 4
-vpd pd_source 0 0
-vtrim2 trim2_source 0 {vdd}
-rpd pd_source pd 1k
-rtrim0 0 trim0 1k
-rtrim1 0 trim1 1k
-rtrim2 trim2_source trim2 1k
+.include $ROOT/benches/pins.inc
 
 .control
 * output noise at the operating point, without the LO

@@ -18,9 +18,9 @@ rlon lo_n_source lo_n 50
 .control
 save v(out) i(vdd)
 
-* 30 ns for the coupling networks, then 8 whole input periods
-tran 2p 36.6667n 29n 5p
-meas tran idd_avg avg i(vdd) from=30n to=36.6667n
+* 50 ns for the coupling networks (C_b with R_b is 9.7 ns), then 8 whole input periods
+tran 2p 56.6667n 49n 5p
+meas tran idd_avg avg i(vdd) from=50n to=56.6667n
 let idd_ma = -idd_avg * 1000
 print idd_ma
 wrdata harmonics.dat v(out)

@@ -1,5 +1,3 @@
-* Doubler core: source-coupled pair, trimmed tail and its reference diode
-
 .subckt core lo_p lo_n src i_core seg_en0 seg_en1 seg_en2 seg_en3 seg_en4 seg_en5 seg_en6 vdd vss
 
 * PAIR
@@ -11,7 +9,7 @@ xm2a vdd lo_n src vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd
 xm2b vdd lo_n src vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.8 ps=72.9
 xm1b vdd lo_p src vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.8 ps=72.9
 
-* end dummies of the pair row
+* end dummies of the pair row, one finger each
 xdummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -46,12 +44,13 @@ xseg6 src i_core seg_en6 vdd vss tail_segment
 
 .subckt tail_segment src bias enable vdd vss
 
-* enable complement
+* enable complement, minimum size for a static line
 xinvp enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * gate pass and clamp
-* the transmission gate passes the 0.7 to 0.9 V bias line at either supply end
+* The transmission gate passes the 0.7 to 0.9 V bias line at either supply end. It carries no DC
+* current and only charges one unit's gate, so minimum size serves.
 xpassn bias enable gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpassp bias enable_b gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclamp gate enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

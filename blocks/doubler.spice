@@ -1,5 +1,3 @@
-* Doubler top level: the five blocks and the estimated wire loads between them
-
 .subckt doubler lo_p lo_n out pd trim0 trim1 trim2 vdd vss
 
 xcontrol pd trim0 trim1 trim2 seg_en0 seg_en1 seg_en2 seg_en3 seg_en4 seg_en5 seg_en6 bias_en vdd vss control

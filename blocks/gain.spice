@@ -1,5 +1,3 @@
-* Gain stage: AC-coupled, resistively loaded, cascoded common source
-
 .subckt gain src drn i_gain vdd vss
 
 * COUPLING
@@ -7,7 +5,7 @@
 * The bottom plate goes to src, the low-impedance side, so its parasitic costs nothing.
 xcc gate src sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
 
-* 2.1 kOhm with 2.5 pF is 5 ns, so a bench has settled after 30 ns
+* 2.1 kOhm with 2.5 pF is 5 ns, settled well inside a testbench's first 50 ns
 xrg bias_cs gate vss sky130_fd_pr__res_high_po w=1 l=5.5
 
 * REPLICA BIAS
@@ -18,7 +16,8 @@ xrcasc i_gain bias_cs vss sky130_fd_pr__res_high_po w=1 l=12
 xmrcasc bias_cs i_gain rep_mid vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xmrep rep_mid bias_cs vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 nf=2 ad=1.81 as=2.72 pd=13.1 ps=19.6
 
-* the cascode gate is fed from the high-impedance replica, so it needs its own AC ground
+* The cascode gate is fed from the high-impedance replica, so it needs its own AC ground.
+* 0.5 pF is 130 Ohm at 2.4 GHz, well under the 4 kOhm that feeds the line.
 xcdec i_gain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * AMPLIFIER

@@ -17,6 +17,9 @@ Simulator and benches
   ``frequency.dat``. The records are now named ``band_<frequency>`` without an extension.
 - **The noise run saved nothing.** A ``save v(out)`` before ``noise`` left the noise analysis with no
   data. The noise analysis now runs first.
+- **30 ns of settling left a drift in the harmonics window.** C_b of 0.97 pF with R_b of 10 kOhm is
+  9.7 ns, so the output still drifted after 30 ns. At tt without mismatch the drift alone read as a
+  fundamental 55 dB under h2, against 66 dB after 60 ns. The transient benches now settle for 50 ns.
 - **A figure of an earlier AC run was not found.** ``meas`` results stay in their own plot; the later
   formula names it as ``ac1.gain_100m``.
 

@@ -30,17 +30,27 @@ The figures below come from `signoff run signoff/doubler.toml` on this revision.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| second harmonic at the output, tt | at least 50 mV | 56.2 mV | tt | met |
-| second harmonic at the output, every corner | at least 50 mV | 41.4 mV | ff_hot | missed, pending |
-| fundamental rejection | at least 22 dB | 25.4 dB | ss_hot | met |
-| third harmonic rejection | at least 25 dB | 53.5 dB | ss_cold | met |
+| second harmonic at the output, tt | at least 50 mV | 56.1 mV | tt | met |
+| second harmonic at the output, every corner | at least 50 mV | 41.3 mV | ff_hot | missed, pending |
+| fundamental rejection | at least 22 dB | 25.5 dB | ss_hot | met |
+| third harmonic rejection | at least 25 dB | 53.1 dB | ss_cold | met |
 | fourth harmonic rejection | at least 25 dB | 33.6 dB | ss_cold | met |
 | h2 window over 0.8 to 1.25 GHz | at most 6 dB | 2.7 dB | ss_hot | met |
 | bias settling after a 1 us ramp and after pd | at most 1 us | 0.18 us | ss_hot | met |
-| supply current, tt | at most 6 mA | 4.83 mA | tt | met |
+| supply current, tt | at most 6 mA | 4.82 mA | tt | met |
 | model agreement | at most 1.5 dB | | | model not built |
 | phase-noise floor at 10 MHz (stretch) | at most -135 dBc/Hz | -130.0 dBc/Hz | ff_hot | missed (stretch) |
 | control logic bench, reset test, slack, routing | | | | not built |
+
+The same run holds the design's own rows, which cover the findings of the design review:
+
+| row | bound | worst | where | status |
+|---|---|---|---|---|
+| pair overdrive Vov0 | 0.165 to 0.21 V | 0.167 to 0.203 V | ss_cold, ff_hot | met |
+| sigma of the pair's threshold difference, 30 samples | at most 0.85 mV | 0.76 mV | tt | met |
+| gain stage at 2.4 GHz, gate to drain | at least 8 | 7.95 (9.65 at tt) | ff_hot | missed, pending |
+| tail reference at the live operating point | at least 40 uA | 48.9 uA | ss_hot | met |
+| supply current in power-down | at most 10 uA | 0.10 uA | ss_hot | met |
 
 The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`, which CI prints.
 

@@ -18,13 +18,17 @@ Simulator and benches
 - **The noise run saved nothing.** A ``save v(out)`` before ``noise`` left the noise analysis with no
   data. The noise analysis now runs first.
 - **30 ns of settling left a drift in the harmonics window.** C_b of 0.97 pF with R_b of 10 kOhm is
-  9.7 ns, so the output still drifted after 30 ns. At tt without mismatch the drift alone read as a
-  fundamental 55 dB under h2, against 66 dB after 60 ns. The transient benches now settle for 50 ns.
+  9.7 ns, so the output still drifted after 30 ns. In the harmonics bench at tt without mismatch, the
+  drift alone read as a fundamental 55 dB under h2, against 66 dB with the record run on to 66.7 ns. The transient benches now settle for 50 ns.
 - **A figure of an earlier AC run was not found.** ``meas`` results stay in their own plot; the later
   formula names it as ``ac1.gain_100m``.
 
 Core and gain stage
 -------------------
+
+The figures in this section come from early scratch runs of the core and gain stage with ideal bias
+currents at tt, made before every run used the kit's start-up file. They show the size of each
+effect, not the signed-off values, which are in the README.
 
 - **The cascode gate floated at RF.** The gate line is fed from the replica through 4 kOhm, so Cgd
   of the cascode pulled the drain pole down to 1.5 GHz and the gain at 2.4 GHz to 4.6. A 0.5 pF MIM

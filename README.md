@@ -22,7 +22,7 @@ A filterless frequency doubler for the LO of a 2.4 GHz transceiver, on SKY130. I
 | control | `rtl/control.sv` | thermometer decode of trim, every output off while pd is high; synthesised to sky130_fd_sc_hd |
 | doubler | `blocks/doubler.spice` | the five blocks and the estimated wire loads between them |
 
-Every size is taken from gm/ID tables made in ngspice on the kit (`make gmid`), and the reason for it stands beside the device. Design choices and the failures met on the way are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+Transistor sizes start from gm/ID tables made in ngspice on the kit (`make gmid`), and the reason for every size, resistors and capacitors included, stands beside the device. Design choices and the failures met on the way are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ## Results
 

@@ -15,17 +15,12 @@ rlon cm lo_n 50
 
 .control
 op
-let vov_1a = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vth]
-let vov_1b = @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[vth]
-let vov_2a = @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vth]
-let vov_2b = @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[vth]
-let vov0_v = (vov_1a + vov_1b + vov_2a + vov_2b) / 4
+let vov0_v = (@m.xdut.xcore.xm1q0.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1q0.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q3.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1q3.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q5.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1q5.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q6.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1q6.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q1.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2q1.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q2.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2q2.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q4.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2q4.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q7.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2q7.msky130_fd_pr__nfet_01v8[vth]) / 8
 let peak_linear_v = sqrt(2) * vov0_v
-let vth_1 = (@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[vth]) / 2
-let vth_2 = (@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[vth]) / 2
+let vth_1 = (@m.xdut.xcore.xm1q0.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q3.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q5.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q6.msky130_fd_pr__nfet_01v8[vth]) / 4
+let vth_2 = (@m.xdut.xcore.xm2q1.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q2.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q4.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q7.msky130_fd_pr__nfet_01v8[vth]) / 4
 let dvt_mv = (vth_1 - vth_2) * 1000
-let tail_a = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[id]
-let tail_ma = (tail_a + @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[id]) * 1000
+let tail_ma = (@m.xdut.xcore.xm1q0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1q3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1q5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1q6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2q1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2q2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2q4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2q7.msky130_fd_pr__nfet_01v8[id]) * 1000
 let src_v = v(xdut.src)
 let drn_v = v(xdut.drn)
 let out_v = v(out)

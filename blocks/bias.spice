@@ -30,7 +30,7 @@ xmr pcore xdrain vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.6 ad=1.015 as=1.015 p
 xpc pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ same density as xp1
 
 * OUTPUTS
-xmocore i_core pcore vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 10/6 of the replica current
+xmocore i_core pcore vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ 18/6 of the replica current, 150 uA into the two-unit tail reference
 xmogain i_gain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 1.5 multiplier units, constant gm
 xmobuf i_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ one multiplier unit, constant gm
 

@@ -6,9 +6,9 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup control gmid test harmonics signoff check demo clean
+.PHONY: all setup control layout gmid test harmonics signoff check demo clean
 
-all: control
+all: control layout
 
 # SET-UP
 setup:
@@ -23,6 +23,15 @@ build/control/control.v: rtl/control.sv synth/control.ys
 
 build/control/control.spice: build/control/control.v synth/spice.py
 	$(PYTHON) synth/spice.py $< $@
+
+# LAYOUT
+LAYOUTS := $(patsubst layout/%.py,%,$(filter-out layout/render.py,$(wildcard layout/*.py)))
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	$(PYTHON) $< $@
 
 # GM/ID TABLES
 gmid: build/gmid/tables.txt
@@ -43,7 +52,9 @@ signoff: control
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-check: setup all test
+check: setup
+	$(MAKE) all
+	$(MAKE) test
 
 demo: setup harmonics
 

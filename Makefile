@@ -1,12 +1,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= 2
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup control layout gmid test harmonics signoff check demo clean
+.PHONY: all setup control layout plots gmid test harmonics signoff crossings guard check demo clean
 
 all: control layout
 
@@ -33,6 +34,12 @@ build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	$(PYTHON) $< $@
 
+# LAYOUT PICTURES
+plots: layout $(LAYOUTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/render.py
+	$(PYTHON) layout/render.py $< $@
+
 # GM/ID TABLES
 gmid: build/gmid/tables.txt
 
@@ -51,6 +58,16 @@ harmonics: control
 signoff: control
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
+crossings: control layout
+	$(SIGNOFF) sim runs/crossings.toml pair_dc gain_ac startup harmonics --samples 0 -j $(JOBS) --out build/crossings
+
+# GUARD RUN
+# Outside CI: the schematic with C_c's plate parasitic and doubled inter-block wire loads
+guard: control
+	$(SIGNOFF) sim runs/guard.toml harmonics band --samples 0 -j $(JOBS) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/guard
 
 check: setup
 	$(MAKE) all

@@ -1,4 +1,4 @@
-pair_dc: pair overdrive, headroom and threshold offset at the operating point
+pair_dc: pair overdrive and headroom at the operating point, from node voltages
 .include $ROOT/blocks/doubler.spice
 .include $ROOT/benches/nodeset.inc
 
@@ -13,17 +13,19 @@ rlon cm lo_n 50
 
 .include $ROOT/benches/pins.inc
 
+* THRESHOLD REFERENCE
+* One finger of the pair, outside the circuit, held at the pair's gate, drain and source voltages.
+* The extracted core has no device names to probe, so its threshold stands for the pair's.
+eref_source ref_source 0 xdut.src 0 1
+xref vdd lo_p ref_source 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .control
 op
-let vov0_v = (@m.xdut.xcore.xm1q0.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1q0.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q3.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1q3.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q5.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1q5.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q6.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm1q6.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q1.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2q1.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q2.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2q2.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q4.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2q4.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q7.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xm2q7.msky130_fd_pr__nfet_01v8[vth]) / 8
+let vov0_v = v(lo_p) - v(xdut.src) - @m.xref.msky130_fd_pr__nfet_01v8[vth]
 let peak_linear_v = sqrt(2) * vov0_v
-let vth_1 = (@m.xdut.xcore.xm1q0.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q3.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q5.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm1q6.msky130_fd_pr__nfet_01v8[vth]) / 4
-let vth_2 = (@m.xdut.xcore.xm2q1.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q2.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q4.msky130_fd_pr__nfet_01v8[vth] + @m.xdut.xcore.xm2q7.msky130_fd_pr__nfet_01v8[vth]) / 4
-let dvt_mv = (vth_1 - vth_2) * 1000
-let tail_ma = (@m.xdut.xcore.xm1q0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1q3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1q5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1q6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2q1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2q2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2q4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2q7.msky130_fd_pr__nfet_01v8[id]) * 1000
 let src_v = v(xdut.src)
 let drn_v = v(xdut.drn)
 let out_v = v(out)
-print vov0_v peak_linear_v dvt_mv tail_ma src_v drn_v out_v
+print vov0_v peak_linear_v src_v drn_v out_v
 .endc
 .end

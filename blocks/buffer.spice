@@ -7,7 +7,7 @@ xrb gb bias vss sky130_fd_pr__res_high_po w=0.69 l=20    ; 10 kOhm, corner at 16
 
 * REPLICA
 xrtop vdd bias vss sky130_fd_pr__res_high_po w=0.69 l=5.3    ; 3 kOhm, gate line 0.15 V under vdd
-xmrf bias bias rep rep sky130_fd_pr__nfet_01v8 w=2.5 l=0.18 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58    ; one finger of the follower
+xmrf bias bias rep rep sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58    ; one finger of the follower
 xmrs rep i_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; one finger of the sink
 
 * SINK REFERENCE
@@ -17,7 +17,7 @@ xcs i_buf vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    ; 0.5 pF, under 2 ns with 
 
 * FOLLOWER AND SINK
 * The follower sits in its own p-well over deep n-well with the body on out. The well junction (about 25 fF on out) is not modelled here and goes into the top level's wire loads.
-xmf vdd gb out out sky130_fd_pr__nfet_01v8 w=50 l=0.18 nf=20 ad=7.25 as=7.975 pd=55.8 ps=61.38    ; 1 mA at 20 uA/um, gm/ID 11 (nfet L 0.18 table)
+xmf vdd gb out out sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54    ; 1 mA at 17 uA/um, gm/ID 10 (nfet L 0.25 table); L = 0.25 um for gm*ro 39, which lifted the gain at ff_hot
 xms out i_buf vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.4    ; 1 mA, gm/ID 6 and gm*ro 47 (L 0.5 table)
 
 .ends buffer

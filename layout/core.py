@@ -191,7 +191,17 @@ def draw_pair(draw):
             draw.rect("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
             draw.rect("li", xc - 0.085, ring_box[1] - 0.2, xc + 0.085, yc + 0.165)
         draw.rect("npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
+
+    # Poly lines from the dummy gates run outside each gate bar. Without them the lo_n bar saw
+    # the tail's i_core poly 3 um away, and that coupling alone left h1 at src 38 dB under h2.
+    draw.rect("poly", gates[0][0], PAIR_W + 0.95, row_x1 - first + 0.3, PAIR_W + 1.2)
+    draw.rect("poly", first - 0.3, -1.2, gates[count + 1][1], -0.95)
     draw.ring(*ring_box)
+
+    # met1 over the ring's top and bottom, a grounded shield between the gate lines and the tail
+    for y0, y1 in ((ring_box[1] - 0.41, ring_box[1]), (ring_box[3], ring_box[3] + 0.41)):
+        draw.rect("met1", ring_box[0] - 0.41, y0 + 0.04, ring_box[2] + 0.41, y1 - 0.04)
+        draw.cuts("mcon", ring_box[0], y0 + 0.08, ring_box[2], y1 - 0.08, 0.17, 0.19)
 
     # met2 straps over the row: src, vdd, src, vdd, src
     spine = (-2.2, -1.4)
@@ -386,6 +396,8 @@ def build(path):
     tail = draw_tail(draw, tail_x0, tail_y0)
     tail_ring = (tail_x0 - 0.8, tail_y0 - 3.55, tail["x1"] + 0.8, tail_top + 1.2)
     draw.ring(*tail_ring)
+    draw.rect("met1", tail_ring[0] - 0.41, tail_ring[3] + 0.04, tail_ring[2] + 0.41, tail_ring[3] + 0.37)
+    draw.cuts("mcon", tail_ring[0], tail_ring[3] + 0.08, tail_ring[2], tail_ring[3] + 0.33, 0.17, 0.19)
     for x in (pair["ring_box"][0] - 0.3, pair["ring_box"][2] + 0.3):
         draw.rect("li", x - 0.085, tail_ring[3] + 0.2, x + 0.085, pair["ring_box"][1] - 0.2)
 

@@ -49,7 +49,7 @@ class Drawing:
 
     # CONTACTS
     def sd_strip(self, x0, x1, y0, y1, metal=True):
-        """Licons down a diffusion strip, li over them, and optionally mcons and met1."""
+        """Licons down a diffusion strip, li over them, and mcons and met1 over all or part of it."""
         xc = (x0 + x1) / 2
         self.cuts("licon", xc - 0.085, y0 + 0.06, xc + 0.085, y1 - 0.06, 0.17, 0.17)
         count = int((y1 - y0 - 0.12 + 0.17) / 0.34 + 1e-6)
@@ -57,9 +57,11 @@ class Drawing:
         top = (y0 + y1 + span) / 2 + 0.08
         bottom = (y0 + y1 - span) / 2 - 0.08
         self.rect("li", xc - 0.085, bottom, xc + 0.085, top)
-        if metal:
-            self.cuts("mcon", xc - 0.085, bottom + 0.06, xc + 0.085, top - 0.06, 0.17, 0.19)
-            self.rect("met1", xc - 0.13, bottom, xc + 0.13, top)
+        spans = [(bottom, top)] if metal is True else (metal or [])
+        for low, high in spans:
+            low, high = max(bottom, low), min(top, high)
+            self.cuts("mcon", xc - 0.085, low + 0.06, xc + 0.085, high - 0.06, 0.17, 0.19)
+            self.rect("met1", xc - 0.13, low, xc + 0.13, high)
         return bottom, top
 
     def poly_contact(self, xc, yc, mcon=True):
@@ -139,9 +141,16 @@ def draw_pair(draw):
     row_x1 = strips[-1][1]
     centre = row_x1 / 2
 
-    # source and drain strips, vdd on odd strips and the two outer ones
-    for x0, x1 in strips:
-        draw.sd_strip(x0, x1, 0, PAIR_W)
+    # Source and drain strips, src on the even ones inside the dummies and vdd on the rest.
+    # src takes met1 in the middle of the row and vdd at both ends, so that they never run side by side.
+    def strip_net(index):
+        return "src" if index % 2 == 0 and 0 < index < count + 2 else "vdd"
+
+    for index, (x0, x1) in enumerate(strips):
+        if strip_net(index) == "src":
+            draw.sd_strip(x0, x1, 0, PAIR_W, metal=[(1.5, 3.5)])
+        else:
+            draw.sd_strip(x0, x1, 0, PAIR_W, metal=[(0, 1.0), (4.0, PAIR_W)])
 
     # gates, lo_p bar above the row and lo_n below, point-symmetric about the centre
     bar_top = (PAIR_W + 0.34, PAIR_W + 0.74)
@@ -203,13 +212,13 @@ def draw_pair(draw):
         draw.rect("met1", ring_box[0] - 0.41, y0 + 0.04, ring_box[2] + 0.41, y1 - 0.04)
         draw.cuts("mcon", ring_box[0], y0 + 0.08, ring_box[2], y1 - 0.08, 0.17, 0.19)
 
-    # met2 straps over the row: src, vdd, src, vdd, src
+    # met2 straps over the row: vdd, src, src, vdd
     spine = (-2.2, -1.4)
     spines = [spine, (row_x1 - spine[1], row_x1 - spine[0])]
-    bands = [(0.1 + 1.0 * i, 0.9 + 1.0 * i) for i in range(5)]
+    bands = [(0.1, 0.9), (1.6, 2.4), (2.6, 3.4), (4.1, 4.9)]
     src_x = (strips[2][0] + 0.015, strips[count][1] - 0.015)
     for band, (y0, y1) in enumerate(bands):
-        net = "src" if band % 2 == 0 else "vdd"
+        net = "src" if band in (1, 2) else "vdd"
         if net == "src":
             draw.rect("met2", src_x[0], y0, src_x[1], y1)
         else:
@@ -217,14 +226,13 @@ def draw_pair(draw):
             for x0, x1 in spines:
                 draw.via2((x0 + x1) / 2, (y0 + y1) / 2)
         for index, (x0, x1) in enumerate(strips):
-            strip_net = "src" if (index % 2 == 0 and 0 < index < count + 2) else "vdd"
-            if strip_net == net:
+            if strip_net(index) == net:
                 for yc in ((y0 + y1) / 2 - 0.16, (y0 + y1) / 2 + 0.16):
                     draw.via1((x0 + x1) / 2, yc)
 
     return {
         "row_x1": row_x1, "centre": centre, "fingers": fingers,
-        "spines": spines, "src_bands": bands[0::2], "ring_box": ring_box,
+        "spines": spines, "src_bands": bands[1:3], "ring_box": ring_box,
     }
 
 
@@ -242,14 +250,17 @@ def draw_tail(draw, x0, y0):
     strips, gates = draw.row(x0, y0, TAIL_W, [TAIL_L] * fingers, TAIL_STRIP)
     y1 = y0 + TAIL_W
 
-    # strips: even ones are sources on vss, odd ones are unit drains
+    # Strips: even ones are sources on vss, odd ones are unit drains. Sources take met1 in the
+    # lower half and drains in the upper half only, so the two never run side by side: that
+    # coupling had been most of the wiring capacitance on src.
     drain_net = []
     for index, (s0, s1) in enumerate(strips):
         if index % 2 == 0:
             drain_net.append("vss")
+            draw.sd_strip(s0, s1, y0, y1, metal=[(y0, y0 + 2.0)])
         else:
             drain_net.append("i_core" if TAIL_UNITS[index // 2] == "R" else "src")
-        draw.sd_strip(s0, s1, y0, y1)
+            draw.sd_strip(s0, s1, y0, y1, metal=[(y0 + 3.0, y1)])
 
     # fixed units and the reference: gates on the i_core bar above
     shared = [i for i, unit in enumerate(TAIL_UNITS) if unit != "S"]
@@ -272,7 +283,7 @@ def draw_tail(draw, x0, y0):
     for index, (s0, s1) in enumerate(strips):
         if drain_net[index] == "i_core":
             xc = (s0 + s1) / 2
-            draw.rect("met1", xc - 0.13, y1 - 0.5, xc + 0.13, i_core_line[1])
+            draw.rect("met1", xc - 0.13, y1 - 1.0, xc + 0.13, i_core_line[1])
 
     # switched units: each pair of fingers to its own pad below
     pads = []
@@ -288,11 +299,11 @@ def draw_tail(draw, x0, y0):
         draw.poly_contact(xc, y0 - 0.54)
         pads.append(xc)
 
-    # met2 straps over the row: vss, src, vss, src, vss
-    bands = [(y0 + 0.1 + 1.0 * i, y0 + 0.9 + 1.0 * i) for i in range(5)]
+    # met2 straps over the row: vss in the lower half, src in the upper
+    bands = [(y0 + 0.2, y0 + 0.9), (y0 + 1.1, y0 + 1.8), (y0 + 3.2, y0 + 3.9), (y0 + 4.1, y0 + 4.8)]
     src_x = (strips[1][0] + 0.015, strips[-2][1] - 0.015)
     for band, (b0, b1) in enumerate(bands):
-        net = "vss" if band % 2 == 0 else "src"
+        net = "vss" if band < 2 else "src"
         if net == "src":
             draw.rect("met2", src_x[0], b0, src_x[1], b1)
         for index, (s0, s1) in enumerate(strips):
@@ -302,7 +313,7 @@ def draw_tail(draw, x0, y0):
 
     return {
         "x1": strips[-1][1], "first": first, "last": last, "i_core_line": i_core_line,
-        "pads": pads, "vss_bands": bands[0::2], "src_bands": bands[1::2],
+        "pads": pads, "vss_bands": bands[:2], "src_bands": bands[2:],
     }
 
 

@@ -47,6 +47,43 @@ effect, not the signed-off values, which are in the README.
   R_L = 700 Ohm and C_c of 2.5 pF.
 - **A series trim switch had no headroom.** See the design review.
 
+Core layout
+~~~~~~~~~~~
+
+``layout/core.py`` draws the core in 48 by 26 um. The pair is one row of 40 fingers in quarters
+ordered ABBA BAAB, with a vdd-biased dummy abutted at each end, inside a p+ ring. The lo_p bar runs
+above the row and the lo_n bar below it, and the whole row is point-symmetric about its centre, so
+both gate lines have the same length and the same neighbours. The tail is one row of 41 units under
+the pair, with the reference's two units in its middle and the switched units at its ends. The seven
+switch cells sit in a row under the tail. The figures below come from ``signoff sim
+signoff/core.toml core_h2`` and ``pair_lod`` on the extracted core, unless an entry says otherwise.
+
+- **The first DRC run found three rules.** The implants of the pair's and the tail's rings were
+  0.25 um apart (psdm.1), so the rings are now 0.7 um apart. The ring's li was drawn side by side and
+  left 0.08 um notches at the corners (li.3), so it is drawn as four overlapping sides. The pass
+  pfet's poly contact sat 0.19 um from its p+ diffusion, where Magic asks for 0.235 um, so it moved
+  up by 0.05 um.
+- **h1 at src was only 38 dB under h2 at tt (116 dB on the schematic).** The lo_n bar coupled
+  0.67 fF into the tail's i_core line and poly bar 3 um below it, and moved the tail current at the
+  LO frequency. The rings' top and bottom sides now carry met1 on vss, and a poly line from each
+  dummy's gate runs outside each gate bar. The lo_n to i_core coupling went to zero, and h1 to
+  92 dB under h2.
+- **The wiring on src was 156 fF and cost 3.3% of h2 at src.** Source and drain met1 ran side by
+  side down every strip of both rows, and the met2 straps alternated 0.2 um apart. Drain and source
+  met1 now cover different parts of each strip (src in the middle of the pair's strips and vdd at
+  their ends, the tail's drains in the upper half and its sources in the lower), and the straps of
+  each net are grouped. src went to 68 fF, and h2 at src to 7.33 mV at tt and 5.73 mV at ss_hot
+  (schematic 7.46 and 5.83 mV). The lo_p and lo_n lines carry 23.61 and 23.67 fF, and h1 at src is
+  79 dB under h2.
+- **The LOD bench could not stand alone.** signoff refuses a deck that instantiates no cell of its
+  configuration, and a command bench that does not read the extracted netlist. ``benches/pair_lod.sp``
+  therefore also biases the extracted core at the same gate voltage, with 150 uA into i_core at
+  code 4, and prints its pair current (2.22 mA at tt) next to the 2.1 mA that feeds the per-finger
+  pair. The per-finger pair gives a systematic dvt_lod_mv of 0 at every corner (the row is
+  point-symmetric, and the LOD term is symmetric in sa and sb), while its end finger sits 6.2 mV
+  from a centre finger, so the term is active. Over 30 samples at tt the same bench gives a sigma of
+  0.62 mV for the pair's threshold difference.
+
 Bias
 ----
 

@@ -51,7 +51,8 @@ Core layout
 ~~~~~~~~~~~
 
 ``layout/core.py`` draws the core in 48 by 26 um. The pair is one row of 40 fingers in quarters
-ordered ABBA BAAB, with a vdd-biased dummy abutted at each end, inside a p+ ring. The lo_p bar runs
+ordered ABBA BAAB, with a dummy abutted at each end (gate on vss, both diffusions on vdd), inside a
+p+ ring. The lo_p bar runs
 above the row and the lo_n bar below it, and the whole row is point-symmetric about its centre, so
 both gate lines have the same length and the same neighbours. The tail is one row of 41 units under
 the pair, with the reference's two units in its middle and the switched units at its ends. The seven
@@ -65,8 +66,8 @@ signoff/core.toml core_h2`` and ``pair_lod`` on the extracted core, unless an en
   up by 0.05 um.
 - **h1 at src was only 38 dB under h2 at tt (116 dB on the schematic).** The lo_n bar coupled
   0.67 fF into the tail's i_core line and poly bar 3 um below it, and moved the tail current at the
-  LO frequency. The rings' top and bottom sides now carry met1 on vss, and a poly line from each
-  dummy's gate runs outside each gate bar. The lo_n to i_core coupling went to zero, and h1 to
+  LO frequency. The pair ring's top and bottom sides and the tail ring's top side now carry met1 on
+  vss, and a poly line from each dummy's gate runs outside each gate bar. The lo_n to i_core coupling went to zero, and h1 to
   92 dB under h2.
 - **The wiring on src was 156 fF and cost 3.3% of h2 at src.** Source and drain met1 ran side by
   side down every strip of both rows, and the met2 straps alternated 0.2 um apart. Drain and source

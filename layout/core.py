@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the doubler core (blocks/core.spice) on the sky130 layers."""
-
 import os
 import sys
 

@@ -7,11 +7,9 @@ xgain src drn i_gain vdd vss gain
 xbuffer drn out i_buf vdd vss buffer
 
 * WIRE LOADS
-* Estimates for the floorplan of core, gain and buffer in one row, at 0.2 fF/um on metal 2 and 3.
-* They go once the drawn blocks are extracted.
-cwire_lo_p lo_p vss 15f
-cwire_lo_n lo_n vss 15f
-cwire_src src vss 20f
+* Estimates for the nets between blocks, with core, gain and buffer in one row, at 0.2 fF/um on
+* metal 2 and 3. The drawn core's own wiring, the LO lines to the pair included, comes from its extraction.
+cwire_src src vss 5f    ; 25 um of met3 from the core's src port to the gain stage
 cwire_drn drn vss 10f
 cwire_out out vss 10f
 

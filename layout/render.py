@@ -19,9 +19,9 @@ def render(gds, png, width):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
     height = max(1, round(width * box.height() / box.width()))
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 

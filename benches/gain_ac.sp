@@ -16,10 +16,30 @@ rlon lo_n_source lo_n 50
 * test current into the drain, off in the first run
 iprobe 0 xdut.drn dc 0 ac 0
 
+* REFERENCE DEVICES
+* One finger each of M_cs and M_casc, copied onto the stage's node voltages for their Vdsat.
+* Device probes inside the stage do not survive extraction, and its node voltages do.
+ecs_gate cs_gate 0 xdut.xgain.gate 0 1
+ecs_drain cs_drain 0 xdut.xgain.mid 0 1
+xref_cs cs_drain cs_gate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ecasc_gate casc_gate 0 xdut.i_gain 0 1
+ecasc_drain casc_drain 0 xdut.drn 0 1
+ecasc_source casc_source 0 xdut.xgain.mid 0 1
+xref_casc casc_drain casc_gate casc_source 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
 .include $ROOT/benches/pins.inc
 
 .control
-save v(xdut.drn) v(xdut.xgain.gate) v(xdut.src)
+save v(xdut.drn) v(xdut.xgain.gate) v(xdut.src) v(xdut.xgain.mid)
+save @m.xref_cs.msky130_fd_pr__nfet_01v8[vdsat] @m.xref_casc.msky130_fd_pr__nfet_01v8[vdsat]
+
+* HEADROOM
+op
+let mid_margin_mv = (v(xdut.xgain.mid) - @m.xref_cs.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let casc_margin_mv = (v(xdut.drn) - v(xdut.xgain.mid) - @m.xref_casc.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let drn_v = v(xdut.drn)
+let mid_v = v(xdut.xgain.mid)
+print mid_margin_mv casc_margin_mv drn_v mid_v
 
 * VOLTAGE GAIN
 ac lin 25 1e8 2.5e9

@@ -47,6 +47,28 @@ effect, not the signed-off values, which are in the README.
   R_L = 700 Ohm and C_c of 2.5 pF.
 - **A series trim switch had no headroom.** See the design review.
 
+The gain stage entries below come from ``signoff sim signoff/doubler.toml gain_ac`` and
+``harmonics`` on the schematic at the five corners, with the bias block of that revision.
+
+- **M_cs ran 19% below the 1.5 mA it was sized for.** The replica was built of 6.25 um fingers and
+  M_cs of 5 um fingers. The kit's model is binned by finger width, so the two did not share a
+  current density (1.23 mA at tt against 20 times 75 uA). The replica is now three fingers of M_cs
+  itself and the cascode replica one finger of M_casc.
+- **The gain fell to 7.95 at ff_hot.** At L = 0.15 um the ff model gives gm*ro of 9 to 12 against
+  17 at tt, so the cascode's output resistance fell to about 2.4 kOhm and a quarter of M_cs's signal
+  current went into its own output conductance. Both devices went to L = 0.18 um, where the tables
+  give gm*ro of 33 to 38 at ff_hot for the same current density. M_cs went from 250 to 300 um to
+  keep gm/ID at 17, and R_L from 700 to 640 Ohm at the 1.5 mA now reached.
+- **M_cs's drain sat 64 mV above its Vdsat at ss_cold.** The lift of the cascode gate is i_gain
+  times R(xrcasc), and i_gain is 43 uA at ss_cold against 121 uA at ff_hot. xrcasc went from 12 to
+  16 um (5.6 kOhm), which holds 79 mV at ss_cold and 228 mV at ff_hot, where the cascode still has
+  100 mV over its own Vdsat. The gain bench prints both margins from reference devices outside the
+  stage, because device probes do not survive extraction.
+- **h2 at the output stayed under 60 mV at the ss corners and ff_hot.** The stage gives 9.25 at
+  ss_cold, limited by the low bias current there, and the hot corners are limited by drain headroom:
+  a larger R_L lowered their drain pole and their h2. C_c went from 2.5 to 4 pF, which passes 0.85
+  to 0.90 of src instead of 0.82 to 0.87.
+
 Bias
 ----
 

@@ -12,7 +12,7 @@ xrg bias_cs gate vss sky130_fd_pr__res_high_po w=1 l=5.5    ; 2.1 kOhm, 9 ns wit
 * has the least margin at ss_cold and the most at ff_hot.
 xrcasc i_gain bias_cs vss sky130_fd_pr__res_high_po w=1 l=16    ; 5.6 kOhm, 0.42 V at tt, mid margin 80 mV at ss_cold
 xmrcasc bias_cs i_gain rep_mid vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58    ; one finger of M_casc, 1/20
-xmrep rep_mid bias_cs vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.18 nf=3 ad=1.45 as=2.9 pd=11 ps=22    ; three fingers of M_cs, 1/20
+xmrep rep_mid bias_cs vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.18 nf=3 ad=2.9 as=2.9 pd=22 ps=22    ; three fingers of M_cs, 1/20
 
 * The cascode gate is fed from the high-impedance replica, so it needs its own AC ground.
 xcdec i_gain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    ; 0.5 pF, 130 Ohm at 2.4 GHz

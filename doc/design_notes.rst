@@ -69,6 +69,19 @@ The gain stage entries below come from ``signoff sim signoff/doubler.toml gain_a
   a larger R_L lowered their drain pole and their h2. C_c went from 2.5 to 4 pF, which passes 0.85
   to 0.90 of src instead of 0.82 to 0.87.
 
+The drawn gain stage (``layout/gain.py``) is signed off by ``signoff run signoff/gain.toml``. Its
+entries:
+
+- **The replica's drain was open.** The met1 bar under the one-finger cascode replica was 0.76 um
+  long and did not reach the via from the replica's met2 drain bar, so LVS found ``rep_mid`` in two
+  pieces. The bar now runs under the whole replica.
+- **Met1 enclosed the contacts at the strip ends by 0.04 um** (m1.5, met1.5), and a one-finger gate
+  bar was narrower than its contact (licon.8). Contacts now stay 0.1 um inside their strips, and
+  every gate bar spans the whole diffusion.
+- **Extraction costs 0.35 dB on the drain.** Gate to drain at 2.4 GHz, with 75 uA into i_gain, fell
+  from 11.96 to 11.49 at tt and from 9.09 to 8.72 at ss_hot (``signoff sim signoff/gain.toml
+  gain_stage``, schematic and extracted). The drain runs about 21 um in met3 from the cascode to R_L.
+
 Bias
 ----
 

@@ -1,0 +1,32 @@
+gain_stage: gain stage alone at 2.4 GHz into the buffer, gate to drain and src to drain
+.include $ROOT/blocks/buffer.spice
+
+xdut src drn i_gain vdd 0 gain
+xload drn out i_buf vdd 0 buffer
+vdd vdd 0 {vdd}
+cload out 0 100f
+
+* bias currents as the bias block delivers them at tt
+igain vdd i_gain dc 75u
+ibuf vdd i_buf dc 50u
+
+* src driven from 50 Ohm at the pair's common source level
+vsrc source 0 dc 0.55 ac 1
+rsrc source src 50
+
+.control
+save v(drn) v(src) v(xdut.gate) v(xdut.mid)
+op
+let drn_v = v(drn)
+let mid_v = v(xdut.mid)
+print drn_v mid_v
+ac lin 25 1e8 2.5e9
+let gain = vm(drn) / vm(xdut.gate)
+let gain_src = vm(drn) / vm(src)
+let coupling = vm(xdut.gate) / vm(src)
+meas ac gain_100m find gain at=1e8
+meas ac gain_2g4 find gain at=2.4e9
+meas ac gain_src_2g4 find gain_src at=2.4e9
+meas ac coupling_2g4 find coupling at=2.4e9
+.endc
+.end

@@ -59,13 +59,40 @@ Bias
 - **Vov0 was 0.159 V at ss_cold in the first cut.** The weak-inversion device went from 64 to 96 um
   and the divider ratio from 1.45 to 1.6.
 - **A replica at the pair's length tracked worse.** With the pair at 0.5 um, moving the tail branch's
-  devices from 0.6 to 0.5 um took Vov0 at ss_cold from 0.167 to 0.161 V. They stay at 0.6 um.
+  devices from 0.6 to 0.5 um took Vov0 at ss_cold from 0.167 to 0.161 V. They stayed at 0.6 um until the resize for matching below.
 - **A 20 um long pfet failed the ss model's parameter check.** The pull-up is two 10 um devices in
   series.
 - **Re-enable at ss_cold took 0.96 us.** The first injector fed pbias into nbias, which needs a
   PMOS and an NMOS diode in series, about 1.85 V. The injector now pulls pbias to ground.
 - **A current-sense source drifted by 3%.** ``i(vsense)`` moved over microseconds while the device
   current stayed flat. The benches read the output device's ``[id]``.
+- **The bias outputs spread by 6 to 10% over mismatch.** The startup bench at tt over 30 samples
+  (``signoff sim signoff/doubler.toml startup --corner tt --samples 30``, schematic) gave i_gain
+  64.9 to 94.8 uA (sigma/mean 9.9%), i_buf 9.8% and i_core 6.0%. The same 30 seeds, rerun in a
+  scratch copy with the mismatch of every device but one group turned off through a large ``mult``,
+  put 9.8% of i_gain on xn1 and xn2 alone, 2.1% on xp1 and xp2 and 1.9% on xrdegen. The kit's
+  formula gives 4.8 mV of sigma(dVt) for the 0.15 um pair, against 69 mV across xrdegen. The
+  multiplier now runs xn1 at 20/4 um with eight units in xn2, and 0.16 V across a 4 um wide
+  xrdegen. The same run now gives 0.90%, 0.86% and 0.75% for i_core, i_gain and i_buf.
+- **With the long multiplier devices, xp1 and xp2 became the largest term** (2.4% of i_gain at
+  80/2 um). The loop multiplies their ratio error by about 2.5, because the error moves xn1's
+  gate by the error over gm/ID against only about 70 mV of net drop. Every device on pbias is now
+  built from 40/4 um units, which left 0.8%.
+- **xmr set 2.4% of i_core** at 3.5/0.6 um. It is now 5.4/4 um. The longer replica also made Vov0
+  flatter once the divider went from 1.6 to 1.83 and xmx to 224/1.2 um. The pair_dc bench at the
+  five corners gives Vov0 of 0.171 V (ss_hot) to 0.183 V (ff_cold), where the first cut gave
+  0.167 to 0.198 V, with 2.04 mA of tail and 138 uA of i_core at tt.
+- **xmr left saturation at ss_cold.** With xpc at L = 3 um and a 1:3 output mirror, pcore sat at
+  0.30 V and xmr's Vds was 34 mV under its Vdsat. xpc now carries a sixth of i_core at gm/ID 15,
+  which leaves 51 mV of margin.
+- **Settling took 0.84 us at ss_hot after a power-down cycle.** The pbias line now carries about
+  17 pF of gate (estimate), so the 0.5/1 um injector needed 0.2 us to pull it to the PMOS
+  threshold, and the outputs took another 0.6 us to come within 2%. A 2/0.5 um injector pulls
+  faster and overshoots, and the worst corner now settles in 0.49 us (ss_cold). A 4/0.5 um one
+  overshot further and gave 0.50 us.
+- **Output mirrors at L = 2 um ran 11% high against the L = 4 um reference** (84 uA of i_gain at
+  tt), and the ratio moved over the corners. They were tried to cut the pbias capacitance and stay
+  at the reference's length.
 
 Buffer
 ------

@@ -8,9 +8,9 @@ xinvn bias_enb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 * The loop turns any offset between xn1 and xn2, and any error of the xp1/xp2 ratio, into a current
 * error against the drop on xrdegen, so the drop is raised to about 0.16 V and every device is long.
 xn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ unit at gm/ID 6.6, 0.38 mV sigma(Vt) over 80 um2
-xn2 pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ eight units of xn1, so the drop is large while xn2 stays near weak inversion for headroom at ss_cold
+xn2 pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ eight units of xn1 for a large drop, with xn2 at gm/ID 16 so it keeps drain headroom at ss_cold
 xrdegen degen vss vss sky130_fd_pr__res_high_po w=4 l=37 $ 3 kOhm sets 51 uA with 0.16 V across it; 148 um2 holds its mismatch to 0.2%
-xp1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ four units of 40/4 at 0.32 uA/um, gm/ID 9.6; the loop multiplies this pair's ratio error by about 2.5, so 640 um2 each
+xp1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ four units of 40/4 at 0.32 uA/um, gm/ID 9.6 (pfet L=1 tt table at the same current per square); the loop multiplies this pair's ratio error by about 2.5, so 640 um2 each
 xp2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ same as xp1; gm/ID no lower, or xn2 runs out of drain voltage at ss_cold
 
 * START-UP

@@ -33,7 +33,11 @@ xpc pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=
 
 * OUTPUTS
 xmocore i_core pcore vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ six xpc, 138 uA into the two-unit tail reference
-xmogain i_gain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=4 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06 $ six units, 75 uA constant gm
+* The gain stage takes a constant-gm part and a part of the tail branch's current, which falls when hot.
+* Constant gm alone gave it 43 uA at ss_cold and 122 uA at ff_hot, and the drop across R_L at the hot
+* corners left the cascode at the edge of triode: 8% more current took h2 from 58 to 47 mV at ss_hot.
+xmogain i_gain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=4 nf=9 ad=29 as=29 pd=202.9 ps=202.9 $ nine fingers of the 40/4 unit, 57 uA constant gm at tt
+xmogaincore i_gain pcore vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ one xpc, 23 uA at tt that falls when hot
 xmobuf i_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ four units, 51 uA constant gm
 
 * POWER-DOWN SWITCHES

@@ -10,7 +10,7 @@ xbuffer drn out i_buf vdd vss buffer
 * Estimates for the nets between blocks, with core, gain and buffer in one row, at 0.2 fF/um on
 * metal 2 and 3. The drawn core's own wiring, the LO lines to the pair included, comes from its extraction.
 cwire_src src vss 5f    ; 25 um of met3 from the core's src port to the gain stage
-cwire_drn drn vss 10f
+cwire_drn drn vss 5f    ; 25 um of met3 from the gain stage's drn port to the buffer
 cwire_out out vss 10f
 
 * The follower's p-well to deep n-well junction, about 25 fF on out, which the kit's nfet does not model

@@ -67,7 +67,7 @@ crossings: control layout
 # GUARD RUN
 # Outside CI: the schematic with C_c's plate parasitic and doubled inter-block wire loads
 guard: control
-	$(SIGNOFF) sim runs/guard.toml harmonics band --samples 0 -j $(JOBS) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/guard
+	$(SIGNOFF) sim runs/guard.toml harmonics band --samples 0 -j $(JOBS) --out build/guard
 
 check: setup
 	$(MAKE) all

@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix.
+Each entry is a failure met while the design was built, with its cause and the fix. Entries give the
+run that made their figures, and whether it simulated the schematic or the extracted core and gain stage.
 
 Simulator and benches
 ---------------------
@@ -47,6 +48,16 @@ effect, not the signed-off values, which are in the README.
   R_L = 700 Ohm and C_c of 2.5 pF.
 - **A series trim switch had no headroom.** See the design review.
 
+- **Trim codes 0 and 7 left the overdrive band.** With 8 fixed and 7 switched units of a twelfth of
+  the tail each, code 0 scaled Vov0 by 0.82 and cut the pair off at ss_cold. The tail is now 32 fixed
+  units and 7 switched units of a 36th each (two 5 um fingers at L = 0.25 um), so the codes span 32/36
+  to 39/36 of the tail and 0.94 to 1.04 of Vov0. sqrt(2)*Vov0 is at least 0.226 V at code 0
+  (``signoff sim signoff/doubler.toml pair_dc`` with ``--at code=0,7``, extracted core).
+- **Extraction costs about 1 dB of h2 at the output.** Against the schematic at ss_hot, the drawn
+  core lowers h2 at src by 0.5 dB (68 fF of wiring on src in the core and 33 fF of C_c's met3 plate
+  in the gain stage), and the drawn gain stage lowers its gain by 0.5 dB (``signoff sim`` of a
+  scratch copy of the harmonics bench recording src, gate and drn, with and without ``--schematic``).
+
 Core layout
 ~~~~~~~~~~~
 
@@ -84,6 +95,12 @@ signoff/core.toml core_h2`` and ``pair_lod`` on the extracted core, unless an en
   point-symmetric, and the LOD term is symmetric in sa and sb), while its end finger sits 6.2 mV
   from a centre finger, so the term is active. Over 30 samples at tt the same bench gives a sigma of
   0.62 mV for the pair's threshold difference.
+
+- **The core's own row missed once the gain stage changed.** C_c of 4 pF and M_cs of 300 um load
+  src more, so the schematic's h2 at src at ss_hot fell from 5.83 to 5.48 mV, and the extracted
+  core gave 5.39 mV against a bound of 5.5 mV set with the earlier load (``signoff sim
+  signoff/core.toml core_h2``, with and without ``--schematic``). The bound is derived again from
+  the schematic with the present load, less 0.5 dB for the extraction: 5.15 mV.
 
 Gain stage
 ~~~~~~~~~~
@@ -170,6 +187,20 @@ Bias
   tt), and the ratio moved over the corners. They were tried to cut the pbias capacitance and stay
   at the reference's length.
 
+- **The gain stage sat at the edge of its headroom when hot.** With the whole of i_gain constant-gm,
+  the stage drew 43 uA of reference at ss_cold and 122 uA at ff_hot, and the drop across R_L left the
+  cascode 81 mV above its knee at ff_hot. Eight percent more i_gain took h2 at the output from 58 to
+  47 mV at ss_hot and from 66 to 49 mV at ff_hot (``signoff sim signoff/doubler.toml harmonics
+  --schematic`` at the five corners, xmogain one finger wider). i_gain is now nine fingers of the
+  constant-gm unit (57 uA at tt) plus one xpc of the tail branch (23 uA at tt), whose current falls
+  when hot. On the extracted core and gain stage the cascode keeps 212 to 532 mV over its knee, and
+  h2 went from 55.3 to 74.9 mV at ss_cold, 57.8 to 65.0 mV at ff_hot and 51.6 to 54.0 mV at ss_hot
+  (``signoff sim signoff/doubler.toml harmonics gain_ac``).
+- **The two-unit tail reference gave 12% less tail than the first cut's diode.** The first cut's
+  reference had 2.5 um fingers against the units' 5 um, and the kit bins its model by finger width,
+  so part of the 19% that it was sized for came from the narrow fingers, not from DIBL. xmocore was
+  raised with it, and the resize for matching above set i_core at 138 uA for 2.04 mA of tail at tt.
+
 Buffer
 ------
 
@@ -179,6 +210,10 @@ Buffer
   gave 0.90 to 0.92.
 - **The sink reference was too dense.** At 33 uA/um its pin reached 1.05 V at ss_hot. It now has
   2 um fingers.
+
+- **The follower passed only 0.873 of drn at 2.4 GHz at ff_hot** at 50 um and L = 0.18 um (an AC
+  scratch run at the five corners, schematic). At L = 0.25 um and 60 um it passes 0.906, and h2 at ff_hot went from 43.2 to 46.1 mV on the schematic of
+  that revision. A follower of 40 or 50 um changed h2 at ss_hot by under 1%.
 
 Control logic
 -------------

@@ -98,15 +98,74 @@ Cases of the second review
        measures the supply current in power-down and takes the worse of the two settling times.
      - bench ``startup`` (second window); row ``power_down_current`` (at most 10 uA)
 
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was reviewed from its own sign-off run on a clean clone and one extra startup run
+over 30 mismatch samples. Rows and benches below are those of ``signoff/doubler.toml`` unless
+another configuration is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The beta multiplier's 0.15 um devices moved every bias output by 6 to 10% (sigma) over
+       30 samples at tt, so h2 fell below 50 mV on some sample at every corner.
+     - h2 over mismatch; supply margin
+     - The multiplier at L = 4 um with 0.16 V across its resistor, every pbias device built of one
+       40/4 um unit, the tail branch's replica at 5.4/4 um, and the gain stage's replicas built of
+       M_cs's and M_casc's own fingers.
+     - rows ``bias_match_core``, ``bias_match_gain`` and ``bias_match_buf`` (sigma/mean over 30
+       samples at tt, at most 2.5%); row ``h2_output_mismatch`` (worst of 30 samples at every
+       corner, at least 50 mV); row ``supply_current_mismatch``
+   * - C2
+     - M_cs's drain sat at its knee at ss_cold, and the lift of the cascode gate followed i_gain.
+     - gain stage under 8 at ff_hot
+     - Gain stage at L = 0.18 um, a larger lift resistor, and i_gain partly from the tail branch,
+       so the drop across R_L no longer closes the cascode's headroom when hot.
+     - rows ``common_source_headroom`` and ``cascode_headroom`` (each at least 50 mV) and
+       ``gain_stage_2g4`` at every corner; row ``gain_stage_2g4`` of ``signoff/gain.toml`` on the
+       extracted stage alone
+   * - C3
+     - The schematic kept 0.5 to 1 dB of h2 margin and missed ff_hot, with nothing left for the
+       extraction or for C_c's met3 plate, which the MIM model leaves out.
+     - h2_output and h2_flatness on the extracted layout
+     - Follower at 60/0.25 um, the gain stage and bias changes above, and the guard run before
+       drawing. The schematic reached 60 mV at ss_hot only once the drain link estimate was cut to
+       the abutted floorplan, and the extracted layout holds 54 mV there.
+     - ``make guard`` (recorded in the README); rows ``h2_output`` and ``h2_flatness`` with core
+       and gain extracted
+   * - C4
+     - ABBA halves with dummies on separate active leave side 1 with both diffusion ends, about 3 mV
+       of systematic offset that no capacitance-only extraction shows.
+     - a rejection miss on silicon
+     - One active row of quarters ordered ABBA BAAB with a dummy abutted at each end. The row is
+       point-symmetric, so every finger of one side has a twin on the other with sa and sb exchanged.
+     - row ``pair_lod_offset`` of ``signoff/core.toml`` (at most 0.3 mV, sa and sb of every finger
+       from ``layout/core.py``); row ``pair_offset_sigma`` from the same per-finger bench
+   * - C5
+     - Codes 0 and 7 scaled Vov0 by 0.82 and 1.12, so code 0 cut the pair off at ss_cold.
+     - a pin that breaks the technique at its ends
+     - 32 fixed units and 7 switched units of a 36th of the tail each, so the codes span 0.94 to
+       1.04 of Vov0.
+     - rows ``trim_ends_linear_range`` (sqrt(2)*Vov0 at least 0.21 V) and ``trim_ends_h2`` (at
+       least 50 mV), at codes 0 and 7 at every corner
+
 Changes after the reviews
 -------------------------
 
-The first cut departs from the plan in three places. These changes have not had a review of their
-own yet.
+The design departs from the plan in these places. They have had no review of their own yet.
 
 - The tail trim switches sit in the gate lines of the switched units, not in series with their
-  drains. The source node sits only 0.19 to 0.28 V above ground, and a series switch would take
+  drains. The source node sits only 0.18 to 0.29 V above ground, and a series switch would take
   20 to 30 mV of it.
 - The pair is 0.5 um long (50 um2 a side), see R4.
-- The gain stage runs at 1.5 mA with R_L = 700 Ohm and a cascode of 50 um, and C_c is 2.5 pF.
-  The follower is an nfet_01v8 in an isolated p-well with C_b of 0.97 pF.
+- The gain stage runs at 1.5 mA with M_cs at 300/0.18 um, R_L = 640 Ohm, a cascode of 50 um and
+  C_c of 4 pF. Its reference current is part constant-gm and part from the tail branch.
+- The follower is an nfet_01v8 of 60/0.25 um in an isolated p-well with C_b of 0.97 pF.

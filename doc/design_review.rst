@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice by reading it against the specification, with square-law arithmetic and
-the kit's model files, before any circuit was drawn. Each fault below was shown with a failing case.
+the kit's model files, before any circuit was drawn, and the first cut was reviewed once more from
+its own sign-off run. Each fault below was shown with a failing case.
 The table keeps the fix that went into the design and the test or run that now covers it. Rows and
 benches are those of ``signoff/doubler.toml``; the figures quoted in the README come from its run.
 
@@ -136,9 +137,9 @@ another configuration is named.
      - The schematic kept 0.5 to 1 dB of h2 margin and missed ff_hot, with nothing left for the
        extraction or for C_c's met3 plate, which the MIM model leaves out.
      - h2_output and h2_flatness on the extracted layout
-     - Follower at 60/0.25 um, the gain stage and bias changes above, and the guard run before
-       drawing. The schematic reached 60 mV at ss_hot only once the drain link estimate was cut to
-       the abutted floorplan, and the extracted layout holds 54 mV there.
+     - Follower at 60/0.25 um and the gain stage and bias changes above. The schematic gives at
+       least 61.3 mV at every corner, the guard run 56.6 mV and the extracted core and gain stage
+       54.0 mV, each worst at ss_hot.
      - ``make guard`` (recorded in the README); rows ``h2_output`` and ``h2_flatness`` with core
        and gain extracted
    * - C4

@@ -7,7 +7,7 @@ A filterless frequency doubler for the LO of a 2.4 GHz transceiver, on SKY130. I
  lo_p ── M1 ┐ drains at vdd         vdd                            vdd
             ├── src ──┤├── gate ──┐  R_L ── drn ──┤├── gb ──┐       │
  lo_n ── M2 ┘         C_c         │  M_casc          C_b    └── follower ── out ── 100 fF
-            tail: 8 + k units    R_g M_cs                  R_b     sink
+          tail: 32 + k units     R_g M_cs                  R_b     sink
             (k = 0..7)            │                         │
                                replica                   replica
  pd, trim[2:0] ── CONTROL ── seg_en[6:0], bias_en ── BIAS ── i_core, i_gain, i_buf
@@ -15,44 +15,67 @@ A filterless frequency doubler for the LO of a 2.4 GHz transceiver, on SKY130. I
 
 | block | file | contents |
 |---|---|---|
-| core | `blocks/core.spice` | common-centroid pair of 2 x 100 um / 0.5 um with dummies, tail of 8 fixed and 7 switched units, tail reference diode |
-| gain | `blocks/gain.spice` | C_c of 2.5 pF, M_cs (250 um, 1.5 mA) under a cascode, R_L of 700 Ohm, replica bias |
-| buffer | `blocks/buffer.spice` | C_b, R_b, nfet follower in an isolated p-well with its body on its source, sink, level replica |
-| bias | `blocks/bias.spice` | beta multiplier with res_high_po and its start-up, threshold-referenced tail branch, outputs, power-down switches |
+| core | `blocks/core.spice`, `layout/core.py` | pair of 2 x 100 um / 0.5 um in one row of quarters ordered ABBA BAAB with abutted dummies, tail of 32 fixed and 7 switched units with its two-unit reference in the middle of the array; drawn |
+| gain | `blocks/gain.spice`, `layout/gain.py` | C_c of 4 pF, M_cs (300 um / 0.18 um, 1.5 mA) under a cascode, R_L of 640 Ohm, replicas built of the stage's own fingers; drawn |
+| buffer | `blocks/buffer.spice` | C_b, R_b, nfet follower (60 um / 0.25 um) in an isolated p-well with its body on its source, sink, level replica |
+| bias | `blocks/bias.spice` | beta multiplier at L = 4 um with res_high_po and its start-up, threshold-referenced tail branch, outputs, power-down switches |
 | control | `rtl/control.sv` | thermometer decode of trim, every output off while pd is high; synthesised to sky130_fd_sc_hd |
-| doubler | `blocks/doubler.spice` | the five blocks and the estimated wire loads between them |
+| doubler | `blocks/doubler.spice` | the five blocks and the estimated wire loads of the nets between them |
 
-Transistor sizes start from gm/ID tables made in ngspice on the kit (`make gmid`), and the reason for every size, resistors and capacitors included, stands beside the device. Design choices and the failures met on the way are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+Transistor sizes start from gm/ID tables made in ngspice on the kit (`make gmid`), and the reason for every size, resistors and capacitors included, stands beside the device. The core and the gain stage are drawn by short gdstk scripts (`make layout` writes `build/layout/`), and pass DRC and LVS in `signoff/core.toml` and `signoff/gain.toml`. Design choices and the failures met on the way are in `doc/design_notes.rst`, the reviews in `doc/design_review.rst`, and the runs at the crossings of the ranges in `doc/crossings.rst`.
+
+![core](doc/layout_core.png)
+
+![gain stage](doc/layout_gain.png)
+
+The pictures are made by `make plots` (`layout/render.py`). The core is 48 by 26 um, with the pair's row on top and the tail's array below it. The gain stage is 92 by 50 um, with C_c on the left beside M_cs.
 
 ## Results
 
-The figures below come from `signoff run signoff/doubler.toml` on this revision. Every block is simulated from its schematic netlist (transistors, with junction areas and estimated wire loads); nothing is drawn or extracted yet. Rejection rows are the worst of 30 fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C), ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C).
+The figures below come from `signoff run signoff/doubler.toml` on this revision. The core and the gain stage are simulated from their extracted layouts (capacitance only), and the bias, the buffer and the control logic from their schematics, with junction areas and estimated loads for the wires between blocks. signoff's own table labels these rows "on the schematic" because part of the circuit is still schematic. Rejection rows and the mismatch rows are the worst of 30 fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C), ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| second harmonic at the output, tt | at least 50 mV | 56.1 mV | tt | met |
-| second harmonic at the output, every corner | at least 50 mV | 41.3 mV | ff_hot | missed, pending |
-| fundamental rejection | at least 22 dB | 25.5 dB | ss_hot | met |
-| third harmonic rejection | at least 25 dB | 53.1 dB | ss_cold | met |
-| fourth harmonic rejection | at least 25 dB | 33.6 dB | ss_cold | met |
-| h2 window over 0.8 to 1.25 GHz | at most 6 dB | 2.7 dB | ss_hot | met |
-| bias settling after a 1 us ramp and after pd | at most 1 us | 0.18 us | ss_hot | met |
-| supply current, tt | at most 6 mA | 4.82 mA | tt | met |
+| second harmonic at the output, tt | at least 50 mV | 71.3 mV | tt | met |
+| second harmonic at the output, every corner | at least 50 mV | 54.0 mV | ss_hot | met |
+| fundamental rejection | at least 22 dB | 22.6 dB | ss_hot | met |
+| third harmonic rejection | at least 25 dB | 54.8 dB | ff_cold | met |
+| fourth harmonic rejection | at least 25 dB | 33.8 dB | ff_cold | met |
+| h2 window over 0.8 to 1.25 GHz | at most 6 dB | 3.6 dB | ss_hot | met |
+| bias settling after a 1 us ramp and after pd | at most 1 us | 0.48 us | ss_cold | met |
+| supply current, tt | at most 6 mA | 5.12 mA | tt | met |
 | model agreement | at most 1.5 dB | | | model not built |
-| phase-noise floor at 10 MHz (stretch) | at most -135 dBc/Hz | -130.0 dBc/Hz | ff_hot | missed (stretch) |
+| phase-noise floor at 10 MHz (stretch) | at most -135 dBc/Hz | -130.5 dBc/Hz | ss_hot | missed (stretch) |
 | control logic bench, reset test, slack, routing | | | | not built |
 
-The same run holds the design's own rows, which cover the findings of the design review:
+h2 at the output is 71.3, 74.9, 54.0, 82.6 and 65.0 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. The same circuit with every block as its schematic gives 78.4, 81.6, 61.3, 88.0 and 72.3 mV (`signoff sim signoff/doubler.toml harmonics --schematic`), so the extraction costs 0.6 to 1.1 dB.
+
+The same run holds the design's own rows, which cover the findings of the reviews:
 
 | row | bound | worst | where | status |
 |---|---|---|---|---|
-| pair overdrive Vov0 | 0.165 to 0.21 V | 0.167 to 0.203 V | ss_cold, ff_hot | met |
-| sigma of the pair's threshold difference, 30 samples | at most 0.85 mV | 0.76 mV | tt | met |
-| gain stage at 2.4 GHz, gate to drain | at least 8 | 7.95 (9.65 at tt) | ff_hot | missed, pending |
-| tail reference at the live operating point | at least 40 uA | 48.9 uA | ss_hot | met |
-| supply current in power-down | at most 10 uA | 0.10 uA | ss_hot | met |
+| pair overdrive Vov0 | 0.165 to 0.21 V | 0.171 to 0.185 V | ss_hot, ff_cold | met |
+| sqrt(2)*Vov0 at trim codes 0 and 7 | at least 0.21 V | 0.226 V | ss_hot, code 0 | met |
+| h2 at the output at trim codes 0 and 7 | at least 50 mV | 52.4 mV | ss_hot, code 7 | met |
+| h2 at the output, worst of 30 samples | at least 50 mV | 51.9 mV | ss_hot | met |
+| supply current, worst of 30 samples at tt | at most 6 mA | 5.31 mA | tt | met |
+| sigma of the pair's threshold difference, 30 samples | at most 0.85 mV | 0.62 mV | tt | met |
+| sigma/mean of i_core, i_gain and i_buf, 30 samples | at most 2.5% | 0.87% | tt | met |
+| gain stage at 2.4 GHz, gate to drain | at least 8 | 9.35 | ss_hot | met |
+| M_cs's drain above its Vdsat | at least 50 mV | 131 mV | ss_hot | met |
+| cascode's drain above mid plus its Vdsat | at least 50 mV | 212 mV | ss_hot | met |
+| tail reference at the live operating point | at least 40 uA | 86.5 uA | ss_hot | met |
+| supply current in power-down | at most 10 uA | 0.17 uA | ss_hot | met |
 
-The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`, which CI prints.
+The drawn blocks have their own configurations, each run on the block alone from its extracted layout at the five corners:
+
+| configuration | row | bound | worst | verdict |
+|---|---|---|---|---|
+| `signoff/core.toml` | h2 at src into the gain stage | at least 5.15 mV | 5.39 mV (ss_hot) | SIGNOFF PASS |
+| `signoff/core.toml` | systematic threshold difference from the drawn diffusion lengths | within 0.3 mV | 0.000 mV | |
+| `signoff/gain.toml` | gain at 2.4 GHz, gate to drain | at least 8 | 8.76 (ss_hot) | SIGNOFF PASS |
+
+The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. A guard run (`make guard`) adds C_c's met3 plate (22 fF) to src and doubles every inter-block wire load on the schematic: h2 falls to 56.6 mV at ss_hot and stays at least 68.9 mV at the other corners. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage runs out of headroom at 1.62 V when hot with low resistors (h2 29.3 and 40.5 mV). What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -61,7 +84,7 @@ The phase-noise figure is a linear `.noise` estimate at the operating point. It 
 | lo_p, lo_n | input | LO, 100 mV peak a side at 1.1 V common mode, from a balanced 100 Ohm source |
 | out | output | second harmonic, about 0.8 V DC at tt, into 100 fF |
 | pd | input | power-down, active high; every branch is off and the gate lines are pulled to their rails |
-| trim[2:0] | input | tail trim, code k turns on k of 7 switched tail units; 4 by default, and every row is judged at 4 |
+| trim[2:0] | input | tail trim, code k turns on k of 7 switched tail units, each 1/36 of the tail at code 4; at tt it moves Vov0 by -7% to +5% and the output h2 by +0.6 to -0.4 dB, to centre the output level after test. 4 by default, and every row except the trim rows is judged at 4 |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Use
@@ -80,4 +103,4 @@ The tests, as CI runs them:
 make check
 ```
 
-`.ci/run` runs `make check` and then `signoff run` on every configuration in `signoff/`. Other targets: `make gmid` writes the gm/ID tables to `build/gmid/tables.txt`, and `make signoff` runs the whole sign-off.
+`.ci/run` runs `make check` and then `signoff run` on every configuration in `signoff/`. Other targets: `make gmid` writes the gm/ID tables to `build/gmid/tables.txt`, `make layout` draws the core and the gain stage, `make plots` renders their pictures, `make signoff` runs the whole sign-off, and `make crossings` and `make guard` run the records that CI leaves out (`runs/`).

@@ -1,17 +1,22 @@
 gain_stage: gain stage alone at 2.4 GHz into the buffer, gate to drain and src to drain
 .include $ROOT/blocks/buffer.spice
+.include $ROOT/blocks/bias.spice
 
 xdut src drn i_gain vdd 0 gain
 xload drn out i_buf vdd 0 buffer
 vdd vdd 0 {vdd}
 cload out 0 100f
 
-* bias currents as the bias block delivers them at tt
-igain vdd i_gain dc 75u
-ibuf vdd i_buf dc 50u
+* BIAS
+* The bias block's schematic feeds both stages, so their currents follow each corner as in the
+* whole circuit. The tail output is parked on a diode of the tail reference's size.
+xbias bias_en i_core i_gain i_buf vdd 0 bias
+rbias_en vdd bias_en 1k
+xcore_load i_core i_core 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+.nodeset v(xbias.pbias)=0.58 v(xbias.nbias)=0.83 v(xbias.xdrain)=0.93 v(xbias.pcore)=0.71
 
 * src driven from 50 Ohm at the pair's common source level
-vsrc source 0 dc 0.55 ac 1
+vsrc source 0 dc {0.55 + 0} ac 1
 rsrc source src 50
 
 .control

@@ -68,7 +68,8 @@ above the row and the lo_n bar below it, and the whole row is point-symmetric ab
 both gate lines have the same length and the same neighbours. The tail is one row of 41 units under
 the pair, with the reference's two units in its middle and the switched units at its ends. The seven
 switch cells sit in a row under the tail. The figures below come from ``signoff sim
-signoff/core.toml core_h2`` and ``pair_lod`` on the extracted core, unless an entry says otherwise.
+signoff/core.toml core_h2`` and ``pair_lod`` on the extracted core, unless an entry says otherwise,
+with core_h2 in its first form (150 uA into i_core and the first gain stage as the load).
 
 - **The first DRC run found three rules.** The implants of the pair's and the tail's rings were
   0.25 um apart (psdm.1), so the rings are now 0.7 um apart. The ring's li was drawn side by side and
@@ -96,11 +97,14 @@ signoff/core.toml core_h2`` and ``pair_lod`` on the extracted core, unless an en
   from a centre finger, so the term is active. Over 30 samples at tt the same bench gives a sigma of
   0.62 mV for the pair's threshold difference.
 
-- **The core's own row missed once the gain stage changed.** C_c of 4 pF and M_cs of 300 um load
-  src more, so the schematic's h2 at src at ss_hot fell from 5.83 to 5.48 mV, and the extracted
-  core gave 5.39 mV against a bound of 5.5 mV set with the earlier load (``signoff sim
-  signoff/core.toml core_h2``, with and without ``--schematic``). The bound is derived again from
-  the schematic with the present load, less 0.5 dB for the extraction: 5.15 mV.
+- **The block benches held the bias at fixed currents.** core_h2 fed 150 uA into i_core and
+  gain_stage 75 uA into i_gain at every corner, while the bias block's currents follow the corners.
+  With 80 uA, the tt value of this revision, the extracted gain stage read 6.6 at ss_hot where the
+  whole circuit gives 9.4, because a fixed current overbiases R_L at 1.62 V. Both benches now take
+  their currents from the bias block's schematic. The core's bound, which had been set from the
+  earlier load and bias, is derived again from its schematic less 0.5 dB for the extraction: 7.30 mV
+  at ff_cold gives 6.9 mV (``signoff sim signoff/core.toml core_h2``, with and without
+  ``--schematic``).
 
 Gain stage
 ~~~~~~~~~~

@@ -67,13 +67,13 @@ The same run holds the design's own rows, which cover the findings of the review
 | tail reference at the live operating point | at least 40 uA | 86.5 uA | ss_hot | met |
 | supply current in power-down | at most 10 uA | 0.17 uA | ss_hot | met |
 
-The drawn blocks have their own configurations, each run on the block alone from its extracted layout at the five corners:
+The drawn blocks have their own configurations, each run on the block alone from its extracted layout at the five corners, fed by the bias block's schematic and loaded by the next stage's:
 
 | configuration | row | bound | worst | verdict |
 |---|---|---|---|---|
-| `signoff/core.toml` | h2 at src into the gain stage | at least 5.15 mV | 5.39 mV (ss_hot) | SIGNOFF PASS |
+| `signoff/core.toml` | h2 at src into the gain stage | at least 6.9 mV | 7.20 mV (ff_cold) | SIGNOFF PASS |
 | `signoff/core.toml` | systematic threshold difference from the drawn diffusion lengths | within 0.3 mV | 0.000 mV | |
-| `signoff/gain.toml` | gain at 2.4 GHz, gate to drain | at least 8 | 8.76 (ss_hot) | SIGNOFF PASS |
+| `signoff/gain.toml` | gain at 2.4 GHz, gate to drain | at least 8 | 9.60 (ss_hot) | SIGNOFF PASS |
 
 The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. A guard run (`make guard`) adds C_c's met3 plate (22 fF) to src and doubles every inter-block wire load on the schematic: h2 falls to 56.6 mV at ss_hot and stays at least 68.9 mV at the other corners. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage runs out of headroom at 1.62 V when hot with low resistors (h2 29.3 and 40.5 mV). What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`, which CI prints.
 

@@ -20,8 +20,8 @@ xdummy1 vdd vss vdd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.
 xdummy2 vdd vss vdd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * TAIL REFERENCE
-* Two units of the tail array, placed in its middle. 133 uA sets 55.6 uA a unit: the diode sits at 0.75 V of
-* Vds and the units at 0.25 V, and DIBL at L = 0.25 um gives it 19% more current per um (first cut, 12.5 um against 30).
+* Two units of the tail array, placed in its middle. 138 uA sets 57 uA a unit (2.04 mA at code 4): the diode
+* sits at 0.75 V of Vds and the units at 0.25 V, and DIBL at L = 0.25 um gives it 22% more current per um.
 xmref i_core i_core vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * FIXED TAIL UNITS

@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup control layout plots gmid test harmonics signoff crossings guard check demo clean
+.PHONY: all setup control layout gmid test harmonics signoff crossings guard check demo clean
 
 all: control layout
 
@@ -28,15 +28,13 @@ build/control/control.spice: build/control/control.v synth/spice.py
 # LAYOUT
 LAYOUTS := $(patsubst layout/%.py,%,$(filter-out layout/render.py,$(wildcard layout/*.py)))
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=doc/layout_%.png)
 
 build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	$(PYTHON) $< $@
 
 # LAYOUT PICTURES
-plots: layout $(LAYOUTS:%=doc/layout_%.png)
-
 doc/layout_%.png: build/layout/%.gds layout/render.py
 	$(PYTHON) layout/render.py $< $@
 

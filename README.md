@@ -28,7 +28,7 @@ Transistor sizes start from gm/ID tables made in ngspice on the kit (`make gmid`
 
 ![gain stage](doc/layout_gain.png)
 
-The pictures are made by `make plots` (`layout/render.py`). The core is 48 by 26 um, with the pair's row on top and the tail's array below it. The gain stage is 92 by 50 um, with C_c on the left beside M_cs.
+`make layout` draws both blocks and renders these pictures (`layout/render.py`). The core is 48 by 26 um, with the pair's row on top and the tail's array below it. The gain stage is 92 by 50 um, with C_c on the left beside M_cs.
 
 ## Results
 
@@ -103,4 +103,4 @@ The tests, as CI runs them:
 make check
 ```
 
-`.ci/run` runs `make check` and then `signoff run` on every configuration in `signoff/`. Other targets: `make gmid` writes the gm/ID tables to `build/gmid/tables.txt`, `make layout` draws the core and the gain stage, `make plots` renders their pictures, `make signoff` runs the whole sign-off, and `make crossings` and `make guard` run the records that CI leaves out (`runs/`).
+`.ci/run` runs `make check` and then `signoff run` on every configuration in `signoff/`. Other targets: `make gmid` writes the gm/ID tables to `build/gmid/tables.txt`, `make layout` draws the core and the gain stage and renders their pictures, `make signoff` runs the whole sign-off, and `make crossings` and `make guard` run the records that CI leaves out (`runs/`).

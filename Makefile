@@ -49,11 +49,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-harmonics: control
+harmonics: control layout
 	$(SIGNOFF) sim signoff/doubler.toml harmonics --corner tt --samples 0
 
 # SIGN-OFF
-signoff: control
+signoff: control layout
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 

@@ -129,7 +129,9 @@ another configuration is named.
      - M_cs's drain sat at its knee at ss_cold, and the lift of the cascode gate followed i_gain.
      - gain stage under 8 at ff_hot
      - Gain stage at L = 0.18 um, a larger lift resistor, and i_gain partly from the tail branch,
-       so the drop across R_L no longer closes the cascode's headroom when hot.
+       so the drop across R_L no longer closes the cascode's headroom at the hot corners. At 1.62 V
+       with low resistors and hot it still does (``doc/crossings.rst``, listed in
+       ``signoff/pending``).
      - rows ``common_source_headroom`` and ``cascode_headroom`` (each at least 50 mV) and
        ``gain_stage_2g4`` at every corner; row ``gain_stage_2g4`` of ``signoff/gain.toml`` on the
        extracted stage alone

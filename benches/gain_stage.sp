@@ -15,8 +15,8 @@ rbias_en vdd bias_en 1k
 xcore_load i_core i_core 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 .nodeset v(xbias.pbias)=0.58 v(xbias.nbias)=0.83 v(xbias.xdrain)=0.93 v(xbias.pcore)=0.71
 
-* src driven from 50 Ohm at the pair's common source level
-vsrc source 0 dc {0.55 + 0} ac 1
+* src driven from 50 Ohm near the pair's source level (0.18 to 0.29 V); C_c blocks the DC
+vsrc source 0 dc {0.25 + 0} ac 1
 rsrc source src 50
 
 .control

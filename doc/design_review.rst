@@ -140,7 +140,7 @@ another configuration is named.
        extraction or for C_c's met3 plate, which the MIM model leaves out.
      - h2_output and h2_flatness on the extracted layout
      - Follower at 60/0.25 um and the gain stage and bias changes above. The schematic gives at
-       least 61.3 mV at every corner, the guard run 56.6 mV and the extracted core and gain stage
+       least 61.3 mV at every corner, the guard run 56.4 mV and the extracted core and gain stage
        54.0 mV, each worst at ss_hot.
      - ``make guard`` (recorded in the README); rows ``h2_output`` and ``h2_flatness`` with core
        and gain extracted

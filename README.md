@@ -75,7 +75,7 @@ The drawn blocks have their own configurations, each run on the block alone from
 | `signoff/core.toml` | systematic threshold difference from the drawn diffusion lengths | within 0.3 mV | 0.000 mV | |
 | `signoff/gain.toml` | gain at 2.4 GHz, gate to drain | at least 8 | 9.60 (ss_hot) | SIGNOFF PASS |
 
-The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. A guard run (`make guard`) adds C_c's met3 plate (22 fF) to src and doubles every inter-block wire load on the schematic: h2 falls to 56.6 mV at ss_hot and stays at least 68.9 mV at the other corners. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage runs out of headroom at 1.62 V when hot with low resistors (h2 29.3 and 40.5 mV). What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`, which CI prints.
+The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. A guard run (`make guard`) adds C_c's met3 plate (33 fF for the 4 pF C_c) to src and doubles every inter-block wire load on the schematic: h2 falls to 56.4 mV at ss_hot and stays at least 68.7 mV at the other corners. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage runs out of headroom at 1.62 V when hot with low resistors (h2 29.3 and 40.5 mV). What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`, which CI prints.
 
 ## Pins
 

@@ -22,22 +22,22 @@ rtrim1 0 trim1 1k
 rtrim2 trim2_source trim2 1k
 
 .control
-save i(vdd) @m.xdut.xbias.xmocore.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmogain.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmogaincore.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmobuf.msky130_fd_pr__pfet_01v8[id]
+save i(vdd) @m.xdut.xbias.xmocore.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmogain.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmogaincore.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmogaintrack.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmobuf.msky130_fd_pr__pfet_01v8[id]
 
 * live operating point, the reference of the settling band
 op
 let i_core_ua = abs(@m.xdut.xbias.xmocore.msky130_fd_pr__pfet_01v8[id]) * 1e6
-let i_gain_ua = abs(@m.xdut.xbias.xmogain.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmogaincore.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let i_gain_ua = abs(@m.xdut.xbias.xmogain.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmogaincore.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmogaintrack.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let i_buf_ua = abs(@m.xdut.xbias.xmobuf.msky130_fd_pr__pfet_01v8[id]) * 1e6
 print i_core_ua i_gain_ua i_buf_ua
-let gain_id = @m.xdut.xbias.xmogain.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmogaincore.msky130_fd_pr__pfet_01v8[id]
+let gain_id = @m.xdut.xbias.xmogain.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmogaincore.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmogaintrack.msky130_fd_pr__pfet_01v8[id]
 wrdata reference.dat @m.xdut.xbias.xmocore.msky130_fd_pr__pfet_01v8[id] gain_id @m.xdut.xbias.xmobuf.msky130_fd_pr__pfet_01v8[id]
 
 tran 2n 17u 0 5n
 meas tran ipd avg i(vdd) from=11u to=12u
 let pd_current_ua = -ipd * 1e6
 print pd_current_ua
-let gain_id = @m.xdut.xbias.xmogain.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmogaincore.msky130_fd_pr__pfet_01v8[id]
+let gain_id = @m.xdut.xbias.xmogain.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmogaincore.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmogaintrack.msky130_fd_pr__pfet_01v8[id]
 wrdata startup.dat @m.xdut.xbias.xmocore.msky130_fd_pr__pfet_01v8[id] gain_id @m.xdut.xbias.xmobuf.msky130_fd_pr__pfet_01v8[id]
 .endc
 .end

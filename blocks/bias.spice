@@ -31,13 +31,22 @@ xrbottom xtap vss vss sky130_fd_pr__res_high_po w=0.7 l=600 $ about 1.8 uA, smal
 xmr pcore xdrain vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=4 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ long for matching (0.7 mV), which also flattened Vov0; width sets i_core at tt through the 1:6 mirror
 xpc pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ 0.14 uA/um, gm/ID 15, so pcore leaves xmr 50 mV of saturation margin at ss_cold
 
+* SUPPLY-TRACKING BRANCH
+* The current is (vdd - Vsg)/R in the same resistor as R_L, so the drop across R_L does not move with
+* the resistor corner, and it takes a share of the supply. Constant gm alone let the drop grow as the
+* resistors fell and left the cascode in triode at 1.62 V, hot, with low resistors.
+xptrack ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ two 40/4 units, 22 uA at tt, Vsg near 1.2 V
+xrtrack ptrack rbottom vss sky130_fd_pr__res_high_po w=1 l=80 $ 28 kOhm, 80 um2 holds the ratio to R_L's other resistors
+xtrackon rbottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable switch, under 0.5% of xrtrack
+
 * OUTPUTS
 xmocore i_core pcore vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ six xpc, 138 uA into the two-unit tail reference
-* The gain stage takes a constant-gm part and a part of the tail branch's current, which falls when hot.
-* Constant gm alone gave it 43 uA at ss_cold and 122 uA at ff_hot, and the drop across R_L at the hot
-* corners left the cascode at the edge of triode: 8% more current took h2 from 58 to 47 mV at ss_hot.
-xmogain i_gain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=4 nf=9 ad=29 as=29 pd=202.9 ps=202.9 $ nine fingers of the 40/4 unit, 57 uA constant gm at tt
-xmogaincore i_gain pcore vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ one xpc, 23 uA at tt that falls when hot
+* The gain stage takes three parts: constant gm, a part of the tail branch's current, which falls when hot,
+* and the supply-tracking part. The mix was set at the five corners and the seven crossings of the
+* ranges for the least gain at ss_hot with at least 100 mV of margin at M_cs and the cascode.
+xmogain i_gain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ 1.5 units of 40/4, 19 uA constant gm at tt
+xmogaincore i_gain pcore vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ one xpc, 23 uA at tt
+xmogaintrack i_gain ptrack vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ twice xptrack, 44 uA at tt
 xmobuf i_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ four units, 51 uA constant gm
 
 * POWER-DOWN SWITCHES
@@ -47,6 +56,7 @@ xoffnbias nbias bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xoffxdrain xdrain bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
 xoffstartup startup bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
 xoffcore i_core bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
+xofftrack ptrack bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
 xoffgain i_gain bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
 xoffbuf i_buf bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
 

@@ -71,84 +71,93 @@ Results
      - supply (mA)
    * - ss_cold_1v62
      - 0.254
-     - 13.33
-     - 172
-     - 257
-     - 0.48
-     - 74.9
-     - 37.3
-     - 5.52
+     - 13.37
+     - 173
+     - 250
+     - 0.41
+     - 75.0
+     - 37.5
+     - 5.54
    * - ss_cold_1v98
      - 0.258
-     - 14.59
-     - 193
-     - 551
-     - 0.42
-     - 81.0
-     - 33.9
-     - 5.76
+     - 15.95
+     - 265
+     - 167
+     - 0.36
+     - 85.3
+     - 44.2
+     - 6.21
    * - ff_hot_1v62
      - 0.258
-     - **7.63**
-     - 159
-     - **1**
-     - 0.38
-     - **40.5**
-     - 29.4
-     - 5.72
+     - 9.55
+     - 143
+     - 209
+     - 0.37
+     - 53.1
+     - 50.3
+     - 5.44
    * - ss_lowrc_cold
      - 0.275
-     - 13.31
-     - 160
-     - 204
-     - 0.38
-     - 65.5
-     - 44.7
-     - 6.99
+     - 12.91
+     - 142
+     - 310
+     - 0.35
+     - 64.1
+     - 38.0
+     - 6.85
    * - ss_lowrc_hot
      - 0.280
-     - **6.18**
-     - 124
-     - **-35**
-     - 0.41
-     - **29.3**
-     - 31.7
-     - 5.99
+     - 9.30
+     - 107
+     - 194
+     - 0.40
+     - **45.9**
+     - 44.1
+     - 5.68
    * - ff_highrc_cold
      - 0.239
-     - 14.57
-     - 227
-     - 597
-     - 0.41
-     - 91.5
-     - 33.0
-     - 5.47
+     - 16.37
+     - 296
+     - 198
+     - 0.37
+     - 98.8
+     - 38.7
+     - 5.94
    * - ff_highrc_hot
      - 0.220
-     - 10.12
-     - 189
-     - 567
-     - 0.44
-     - 66.2
-     - 43.7
-     - 3.88
+     - 11.42
+     - 243
+     - 216
+     - 0.40
+     - 72.2
+     - 54.6
+     - 4.28
 
-Figures in bold miss the row that the signed-off corners hold (gain at least 8, cascode margin at
-least 50 mV, h2 at least 50 mV). The pair stays linear (sqrt(2)*Vov0 at least 0.22 V against the
-0.2 V LO peak), the bias settles within 0.48 us, and h4 stays at least 29 dB under h2 everywhere.
+Figures in bold miss the row that the signed-off corners hold (h2 at least 50 mV). Every crossing
+keeps a gain of at least 9.30 at 2.4 GHz, at least 107 mV of margin at M_cs and 167 mV at the
+cascode. The pair stays linear (sqrt(2)*Vov0 at least 0.22 V against the 0.2 V LO peak), the bias
+settles within 0.42 us, and h4 stays at least 37 dB under h2 everywhere.
 
-Misses
-------
+The miss at ss_lowrc_hot
+------------------------
 
-- **The gain stage runs out of headroom at 1.62 V when hot with low resistors.** At ff_hot_1v62 and
-  ss_lowrc_hot the stage draws 105 and 110 uA of reference, against 80 uA at tt. The constant-gm
-  part of i_gain grows as the resistors fall, and R_L falls only in proportion, so the drop across
-  R_L rises to 1.16 to 1.19 V at the low supply. drn then sits at 0.43 to 0.46 V, the cascode leaves
-  saturation and the gain falls to 6.2 to 7.6.
-- **One mix of the two bias laws that mends these cases was tried.** With 44 uA of constant-gm and
-  35 uA of tail-branch current at tt, in place of 57 and 23 uA, ff_hot_1v62 gave 52.6 mV, but ss_lowrc_hot still gave
-  42.7 mV, and the signed-off ss_cold and ss_hot corners fell from 74.9 and 54.0 mV to 67.5 and
-  52.8 mV, which leaves ss_hot too little room over mismatch. The present mix was kept.
-- These three rows stand in ``signoff/pending`` under the key ``crossings``. The next step is a
-  gain-stage current that tracks R_L and the supply, so that the drop across R_L holds at every
-  corner and crossing.
+h2 at ss_lowrc_hot is 45.9 mV with the gain stage at the same gain as at ss_hot. The cause is in
+the core. The constant-overdrive branch is fed from the beta multiplier, whose current rises as the
+resistors fall, and its weak-inversion device turns that into more gate voltage. Vov0 reaches
+0.198 V against 0.171 V at ss_hot, and h2 at src falls by 1.3 dB. The three attempts so far:
+
+1. **A new mix of the two old laws for i_gain** (44 uA of constant gm and 35 uA of tail-branch
+   current at tt, in place of 57 and 23 uA). ff_hot_1v62 gave 52.6 mV but ss_lowrc_hot 42.7 mV, and
+   the signed-off ss_cold and ss_hot corners fell to 67.5 and 52.8 mV. Not kept.
+2. **A supply-tracking part of i_gain**, (vdd - Vsg)/R in the same resistor as R_L, mixed with the
+   two old laws (19, 23 and 44 uA at tt). The drop across R_L no longer moves with the resistor
+   corner, so the gain stage's headroom and gain hold at every crossing, and ff_hot_1v62 rose from
+   40.5 to 53.1 mV and ss_lowrc_hot from 29.3 to 45.9 mV. ss_hot moved from 54.0 to 53.7 mV and
+   from 51.9 to 51.4 mV on its worst mismatch sample. Kept, and the figures above are this design's.
+3. **The constant-overdrive branch fed from the supply-tracking reference**, wholly or half. At
+   ss_lowrc_hot Vov0 fell to 0.162 and 0.184 V, but at ss_hot it fell to 0.151 and 0.162 V, under the
+   0.165 V floor of the overdrive band, because the reference now follows the supply. Not kept.
+
+The row stands in ``signoff/pending`` under the key ``crossings`` with its best figure. A fix needs a
+feed for the constant-overdrive branch that follows neither the resistors nor the supply, which
+changes the tail law that the five corners are tuned to.

@@ -205,6 +205,20 @@ Bias
   so part of the 19% that it was sized for came from the narrow fingers, not from DIBL. xmocore was
   raised with it, and the resize for matching above set i_core at 138 uA for 2.04 mA of tail at tt.
 
+- **The gain stage ran out of headroom at the crossings of the ranges.** At 1.62 V, hot, with low
+  resistors (``make crossings``), the constant-gm part of i_gain grew as the resistors fell while
+  R_L fell only in proportion, so the drop across R_L reached 1.19 V and the cascode went into triode
+  (gain 6.2, h2 29.3 mV at ss_lowrc_hot). A third part of i_gain, (vdd - Vsg)/R from a pfet diode and
+  a res_high_po, now carries half of it. Its product with R_L does not depend on the resistor
+  corner. Its supply slope put the cascode under its knee at 1.98 V with high resistors when it
+  carried most of the current (-98 mV at ss_cold_1v98 with no constant-gm part). The mix of 19, 23 and 44 uA at tt was taken from
+  runs of each law at the five corners and the seven crossings, for the largest gain at ss_hot with
+  at least 100 mV of margin at M_cs and the cascode everywhere. The gain at 2.4 GHz is now at least
+  9.23 at every corner and crossing. ss_hot lost 0.1 dB (h2 54.0 to 53.7 mV), the supply at tt rose
+  from 5.12 to 5.27 mA, and sigma/mean of i_gain over 30 samples fell from 0.86% to 0.47%
+  (``signoff sim signoff/doubler.toml startup --corner tt --samples 30``). What remains at the
+  crossings is in the core's tail law (doc/crossings.rst).
+
 Buffer
 ------
 

@@ -169,6 +169,8 @@ The design departs from the plan in these places. They have had no review of the
   drains. The source node sits only 0.18 to 0.29 V above ground, and a series switch would take
   20 to 30 mV of it.
 - The pair is 0.5 um long (50 um2 a side), see R4.
-- The gain stage runs at 1.5 mA with M_cs at 300/0.18 um, R_L = 640 Ohm, a cascode of 50 um and
-  C_c of 4 pF. Its reference current is part constant-gm and part from the tail branch.
+- The gain stage runs at 1.7 mA with M_cs at 300/0.18 um, R_L = 640 Ohm, a cascode of 50 um and
+  C_c of 4 pF. Its reference current has three parts: constant gm, a part of the tail branch, and
+  (vdd - Vsg)/R in the same resistor as R_L, which holds the drop across R_L over the resistor
+  corners (``make crossings``, doc/crossings.rst).
 - The follower is an nfet_01v8 of 60/0.25 um in an isolated p-well with C_b of 0.97 pF.

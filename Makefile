@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup control layout gmid test harmonics signoff crossings guard check demo clean
+.PHONY: all setup control layout gmid test harmonics signoff datasheet crossings guard check demo clean
 
 all: control layout
 
@@ -56,6 +56,14 @@ harmonics: control layout
 signoff: control layout
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+# DATASHEET
+# A configuration is signed off first only where its report is missing, as in a clean clone.
+datasheet: setup control layout
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  report=build/signoff/$$(basename $$config .toml)/report.json; \
+	  test -f $$report || { echo "== $$config"; $(SIGNOFF) run $$config; } || exit 1; done
+	$(PYTHON) -m lodoubler.datasheet --out doc/datasheet.rst
 
 # CROSSINGS
 # Outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst

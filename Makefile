@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup control layout gmid test harmonics signoff crossings guard check demo clean
+.PHONY: all setup control control-bench control-flow layout gmid test harmonics signoff crossings guard check demo clean
 
 all: control layout
 
@@ -24,6 +24,31 @@ build/control/control.v: rtl/control.sv synth/control.ys
 
 build/control/control.spice: build/control/control.v synth/spice.py
 	$(PYTHON) synth/spice.py $< $@
+
+# CONTROL LOGIC BENCHES
+# Both testbenches run on the RTL and on the synthesised netlist with the kit's cell models.
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATES := -DFUNCTIONAL -DUNIT_DELAY=\#1 build/control/control.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+BENCH_DIR := build/control/bench
+
+# $(call icarus,TESTBENCH,VIEW,SOURCES)
+define icarus
+	iverilog -g2012 -o $(BENCH_DIR)/$(1).$(2).vvp tb/$(1).sv $(3)
+	vvp -n $(BENCH_DIR)/$(1).$(2).vvp > $(BENCH_DIR)/$(1).$(2).log
+endef
+
+control-bench: build/control/control.v
+	rm -rf $(BENCH_DIR)
+	mkdir -p $(BENCH_DIR)
+	$(call icarus,control_tb,rtl,rtl/control.sv)
+	$(call icarus,control_tb,gates,$(GATES))
+	$(call icarus,control_reset_tb,rtl,rtl/control.sv)
+	$(call icarus,control_reset_tb,gates,$(GATES))
+	$(PYTHON) -m lodoubler.control_reports bench $(foreach bench,control_tb control_reset_tb,$(BENCH_DIR)/$(bench).rtl.log $(BENCH_DIR)/$(bench).gates.log)
+
+# CONTROL LOGIC FLOW
+control-flow:
+	flow/control/run.sh build/control/flow
 
 # LAYOUT
 LAYOUTS := $(patsubst layout/%.py,%,$(filter-out layout/render.py,$(wildcard layout/*.py)))

@@ -222,9 +222,121 @@ Buffer
 Control logic
 -------------
 
+The control logic is checked in Icarus by two testbenches in ``tb/``, and each runs on the RTL and
+on the netlist that ``make control`` synthesises, with the kit's functional cell models. That netlist
+is the one that the whole-circuit benches simulate.
+
+- ``control_tb`` applies all 16 combinations of pd and trim, upwards and then downwards, so that a
+  decode that holds state shows. Its reference is written apart from the RTL. Code k must set
+  exactly k bits of seg_en, all of them at the bottom of the bus (seg_en + 1 is a power of two),
+  power-down must clear every output, and bias_en must be the complement of pd. Every mismatch is
+  printed and counted as a failure.
+- ``control_reset_tb`` holds six copies of the block, each with its inputs tied from time 0 (pd high
+  with codes 0 and 7, pd low with codes 0, 1, 4 and 7). After 20 ns every output bit of every copy
+  must be 0 or 1, and each X or Z is counted as an unknown output.
+
+``make control-bench`` compiles and runs the four simulations, and any compile or run error stops it
+with a non-zero exit. Each log must give exactly one total that equals the number of cases it
+lists (``lodoubler/control_reports.py``), so a bench that stopped early fails the figure.
+
+``flow/control/run.sh`` takes ``rtl/control.sv`` through the stock OpenROAD flow for sky130hd, from
+synthesis to the final GDS, in ``build/control/flow``. The flow's slang front end reads the
+SystemVerilog as it is. OpenSTA then times the routed design with the flow's OpenRCX parasitics,
+loading one corner at a time, and reads the constraint file again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - setting
+     - value
+   * - clock
+     - virtual, 10 ns, because the block has no clock port
+   * - input and output delay
+     - 4 ns each, so 2 ns of the period is left for the decode
+   * - derate
+     - 0.95 early, 1.05 late, in the constraint file, so both the flow and the timing run use it
+   * - slow corner
+     - ``sky130_fd_sc_hd__ss_100C_1v60``
+   * - fast corner
+     - ``sky130_fd_sc_hd__ff_n40C_1v95``
+   * - die and core
+     - 60 by 60 um, core from (5.52, 5.44) to (54.74, 54.4) um
+   * - repair
+     - ``HOLD_SLACK_MARGIN`` of 0.1 ns, ``OR_SEED`` 1, two threads
+
+The specification's slow corner is 1.62 V at 85 C. The kit has no Liberty there, so we time at the
+nearest slower one, 1.60 V at 100 C. Its fast corner is 1.98 V at -40 C, and the fastest Liberty of
+the kit is 1.95 V at -40 C, so the fast hold figure is a few percent optimistic. The hold slack is
+more than 8 ns at both corners, so this does not matter here.
+
+Each corner's figure is the worst of its setup and hold slack, and the run fails if ``check_setup``
+finds a port without a delay or an untimed endpoint. Violations are the detailed router's DRC count
+(``5_route_drc.rpt``, which must agree with the router's own metric), the antenna nets left after
+routing, and the slew, capacitance, fanout, setup and hold violations of the flow's final report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 44
+
+   * - figure
+     - bound
+     - value
+     - source
+   * - failures
+     - 0
+     - 0
+     - RTL and gate netlist, ``signoff sim signoff/doubler.toml control_bench --corner tt -j 1``
+   * - unknown_outputs
+     - 0
+     - 0
+     - the same run
+   * - slack_slow_ns
+     - at least 0
+     - 0.471 ns (setup)
+     - routed layout with extracted parasitics, ``signoff sim signoff/doubler.toml control_flow --corner tt -j 1``
+   * - slack_fast_ns
+     - at least 0
+     - 1.476 ns (setup)
+     - the same run
+   * - violations
+     - 0
+     - 0
+     - the same run
+
+The flow takes 43 to 50 s on two threads, and three runs gave the same database at every step.
+The fault ``control_decode_off_by_one`` (``tests/faults/``) turns the decode into trim >= i, which
+turns on one tail unit too many at codes 0 to 6. It gives 14 failures on the RTL and 14 on the
+netlist synthesised from it (``make control-bench`` in a patched copy).
+
+Outside CI, both testbenches were also run once on the flow's routed netlist (``6_final.v``) with
+the same cell models, and gave 0 failures and 0 unknown outputs.
+
+Synthesis
+~~~~~~~~~
+
 - **Yosys ``check -assert`` saw undriven outputs.** The kit cells were unknown blackboxes. The tt
   Liberty is read with ``read_liberty -lib`` first.
 - **ABC picked an isolation buffer of the lpflow family.** The lpflow and probe cells are kept out of
   ``abc`` with ``-dont_use``, as in the stock sky130hd flow.
 - **The no-latch check never fired.** After ``synth`` the storage cells are named ``$_DLATCH_*_``
   and ``$_DFF_*_``. The selection now matches those names.
+
+Testbenches and flow
+~~~~~~~~~~~~~~~~~~~~
+
+- **The first testbench counted every case as a failure on a correct RTL** (32 of 32). Icarus 13
+  returns true for ``$isunknown`` of a concatenation such as ``{seg_en, bias_en}`` even when every
+  bit is known. The outputs are gathered into one 8-bit variable first.
+- **Icarus refused the reset test's table of input vectors.** It supports neither packed nor
+  unpacked array parameters. The vectors are one flat parameter, four bits each.
+- **The flow buffers every port with ``sky130_fd_sc_hd__clkdlybuf4s15_1``** (``buffer_ports`` at
+  global placement). These delay buffers take 0.3 to 0.5 ns each at the slow corner. The stock
+  choice is kept, because the slow slack is still 0.47 ns.
+- **A 34 by 34 um die stopped the power grid** (PDN-0185) in a scratch run of the flow. The stock
+  grid needs 15.2 um of met4 straps after an offset of 13.6 um, and the core was 28.5 um wide. The
+  60 um die leaves a core of about 49 um.
+- **``make control`` refused the netlist of the planted fault.** With trim >= 0 always true, Yosys
+  makes seg_en[0] a plain copy of bias_en, and ``synth/spice.py`` cannot write two joined ports as a
+  subcircuit. The fault therefore rebuilds only ``build/control/control.v``, which is all that the
+  testbenches read.

@@ -307,7 +307,11 @@ routing, and the slew, capacitance, fanout, setup and hold violations of the flo
 The flow takes 43 to 50 s on two threads, and three runs gave the same database at every step.
 The fault ``control_decode_off_by_one`` (``tests/faults/``) turns the decode into trim >= i, which
 turns on one tail unit too many at codes 0 to 6. It gives 14 failures on the RTL and 14 on the
-netlist synthesised from it (``make control-bench`` in a patched copy).
+netlist synthesised from it (``make control-bench`` in a patched copy). In ``signoff run
+signoff/doubler.toml --only faults -j 2`` the patched copy failed control_bench with the same 28
+failures, but the check itself ended in an error. Its clean copy runs every row of the
+configuration, and on one core that had not finished after signoff's 60 minutes, so the catch is
+not yet confirmed by signoff.
 
 Outside CI, both testbenches were also run once on the flow's routed netlist (``6_final.v``) with
 the same cell models, and gave 0 failures and 0 unknown outputs.

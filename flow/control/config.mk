@@ -6,7 +6,7 @@ export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # FLOORPLAN
-# The die holds one pair of met4 and met5 power straps of the stock grid.
+# The die is sized for the stock power grid, whose met4 and met5 straps repeat every 27 um.
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 

@@ -266,9 +266,9 @@ loading one corner at a time, and reads the constraint file again.
      - ``HOLD_SLACK_MARGIN`` of 0.1 ns, ``OR_SEED`` 1, two threads
 
 The specification's slow corner is 1.62 V at 85 C. The kit has no Liberty there, so we time at the
-nearest slower one, 1.60 V at 100 C. Its fast corner is 1.98 V at -40 C, and the fastest Liberty of
-the kit is 1.95 V at -40 C, so the fast hold figure is a few percent optimistic. The hold slack is
-more than 8 ns at both corners, so this does not matter here.
+nearest slower one, 1.60 V at 100 C. The specification's fast corner is 1.98 V at -40 C, and the
+fastest Liberty of the kit is 1.95 V at -40 C, so the fast hold figure is slightly optimistic (not
+measured). The hold slack is more than 8 ns at both corners, so this does not matter here.
 
 Each corner's figure is the worst of its setup and hold slack, and the run fails if ``check_setup``
 finds a port without a delay or an untimed endpoint. Violations are the detailed router's DRC count

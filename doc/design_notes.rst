@@ -219,6 +219,157 @@ Buffer
   scratch run at the five corners, schematic). At L = 0.25 um and 60 um it passes 0.906, and h2 at ff_hot went from 43.2 to 46.1 mV on the schematic of
   that revision. A follower of 40 or 50 um changed h2 at ss_hot by under 1%.
 
+Error model
+-----------
+
+The error model (``lodoubler/model.py``) gives the output's harmonics from the pair's square law and
+the small-signal transfers of the blocks behind it. The model bench (``lodoubler/modelbench.py``,
+bench ``model``) fits it at each corner from block simulations on the same netlists as the sign-off
+(core and gain stage extracted, bias, buffer and control logic schematic), then runs the harmonics
+testbench on the whole circuit and compares h2 at the output.
+
+We model the pair as two square-law devices with the body factor eta. Side 1 carries
+(1 + beta/2)*K*(Vov0 + vg1 - dVt/2 - (1+eta)*x)^2 and side 2 the same with the signs turned, each
+clipped at zero, and the two sum to the tail 2*K*Vov0^2. Matched and both on, this gives
+(1+eta)*x = Vov0 - sqrt(Vov0^2 - v^2/4) for a differential input v. Past |v| = sqrt(2)*Vov0 one device
+is off and the other carries the whole tail, so (1+eta)*x = |v|/2 - (sqrt(2) - 1)*Vov0. With an
+offset, a beta mismatch or a common-mode input, the current sum is solved by bisection at 1024 points
+of the period.
+
+The source node is loaded by its own impedance Z(f), which holds the pair's Cgs through the 50 Ohm
+sources, the tail, the wiring and C_c into the gain stage. Everything on src other than the pair's
+conductance draws (Z(0)/Z(k*f0) - 1) times the shift at harmonic k, in units of that conductance,
+and the node is solved per harmonic over eight harmonics (harmonic balance). The chain behind src is
+linear and is applied as complex gains at each harmonic.
+
+The parameters come from two block decks and the LO line of the harmonics testbench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - parameter
+     - source
+   * - LO amplitude and frequency
+     - the ``vlop`` line of ``benches/harmonics.sp`` (0.1 V peak a side, 1.2 GHz)
+   * - eta
+     - ``benches/model_core.sp``, core and gain stage fed by the bias block, the slope of src against
+       the LO common mode over 40 mV either side, 1/(1+eta). It includes the tail's output conductance.
+   * - Vov0
+     - the same deck, a least-squares fit of the exact shift to the DC sweep of the differential
+       input over |v| up to 0.2 V. It is an effective value that absorbs the short-channel departure
+       from the square law.
+   * - LO at the gates
+     - ``benches/model_chain.sp``, the whole circuit at its operating point, AC from the LO sources
+       in antiphase and in phase, at 1.2 GHz
+   * - Z(k*f0)/Z(0)
+     - the same deck, 1 A of AC into src, harmonics 1 to 8 and 1 kHz for DC (C_c is open there)
+   * - coupling, stage, follower
+     - the same run, gate over src, drn over gate and out over drn at harmonics 1 to 4, with the top
+       level's wire loads and 100 fF on out
+   * - gm, r_out, drain pole
+     - the same deck at 100 MHz and 1 A of AC into drn. They describe the stage in the datasheet and
+       do not enter the model.
+
+Amplitude imbalance is taken as lo_p = A*r*sin(wt + phi/2) and lo_n = -(A/r)*sin(wt - phi/2) with
+r = 10^(dB/40), so the mean amplitude stays A. The imbalance limits are the value of each error alone
+at which the output's fundamental rejection falls to the fundamental_rejection row's bound (22 dB),
+found by bisection in 60 steps. To first order a threshold offset gives a source rejection of
+A/(2*dVt), and a beta mismatch d acts as dVt = Vov0*d. Imbalance puts a common-mode fundamental on
+the gates that src follows as 1/(1+eta).
+
+The output's phase noise is the LO's raised by 20*log10(2) = 6.02 dB and added as power to the
+circuit's own floor (``doubled_phase_noise_dbc``). The floor is the noise bench's ``pn_floor_dbc``,
+a linear ``.noise`` estimate that misses the noise that the squaring folds onto the carrier, so the
+sum is a lower bound. The model bench does not rerun the noise bench.
+
+Results of ``signoff sim signoff/doubler.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0 -j 3`` (model against the transistors, core and gain stage extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Vov0 (V)
+     - eta
+     - h2 model (mV)
+     - h2 transistors (mV)
+     - error (dB)
+     - amplitude (dB)
+     - phase (deg)
+     - offset (mV)
+     - beta (%)
+   * - tt
+     - 0.199
+     - 0.263
+     - 71.74
+     - 71.30
+     - 0.05
+     - 0.134
+     - 0.88
+     - 2.87
+     - 1.58
+   * - ss_cold
+     - 0.218
+     - 0.313
+     - 75.24
+     - 74.88
+     - 0.04
+     - 0.122
+     - 0.80
+     - 2.89
+     - 1.43
+   * - ss_hot
+     - 0.175
+     - 0.247
+     - 54.62
+     - 54.03
+     - 0.09
+     - 0.126
+     - 0.83
+     - 2.34
+     - 1.49
+   * - ff_cold
+     - 0.227
+     - 0.294
+     - 82.69
+     - 82.62
+     - 0.01
+     - 0.132
+     - 0.87
+     - 3.28
+     - 1.55
+   * - ff_hot
+     - 0.189
+     - 0.248
+     - 65.59
+     - 64.96
+     - 0.08
+     - 0.136
+     - 0.90
+     - 2.76
+     - 1.60
+
+The last four columns are the imbalance limits, each error alone. The input must be balanced to
+about 0.12 dB and 0.8 degrees for 22 dB of rejection, so the LO source, not the pair, sets the
+rejection once the LO line is unbalanced. Each corner's run takes 30 to 40 s on one core.
+
+- **The first term of the series was 0.5 to 0.8 dB low.** The bench prints h2 from
+  A^2/(4*Vov0*(1+eta)) against the exact quasi-static pair, each through the same chain: 68.8 against
+  73.6 mV at tt and 52.4 against 57.4 mV at ss_hot. The model solves the current sum exactly.
+- **A quasi-static pair behind a linear source pole read 0.11 to 0.52 dB high** (the bench's first
+  form, the same command: 0.28, 0.17, 0.52, 0.11 and 0.39 dB at tt, ss_cold, ss_hot, ff_cold and
+  ff_hot). The pair's conductance falls near the LO peaks, where both overdrives drop towards
+  sqrt(Vov0^2 - A^2), so the source pole sits lower over the cycle than the small-signal Z(f)
+  shows. Solving src's node with the pair's own current law took the errors to 0.01 to 0.09 dB.
+- **The fitted Vov0 lies above the threshold-referenced value.** pair_dc reads 0.171 to 0.185 V as
+  Vgs - Vth (README run), and the fit gives 0.175 to 0.227 V. The real device's curve is flatter
+  than the square law's, so a fit of the curve over the LO's span must be used, not Vgs - Vth.
+- **With the cascode near its knee the model reads high.** On a copy with R_L drawn 4.73 um wide
+  (the planted fault ``gain_load_width``) the error grows to 0.56 dB at ss_hot and 0.54 dB at
+  ss_cold, because the chain is linear and the stage compresses once the cascode leaves its
+  headroom.
+
 Control logic
 -------------
 

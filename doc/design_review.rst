@@ -60,15 +60,20 @@ Findings of the first review
    * - R6
      - The first term of the h2 series is 0.7 dB low at typical and 1.7 dB low at ss_cold.
      - blocks model_agreement
-     - The model is to solve the pair's current sum exactly, with Vov0 and the body factor fitted
-       per corner.
-     - not built yet; listed in ``signoff/pending`` (``model``)
+     - The model solves the pair's current sum exactly on both branches, with Vov0 and the body
+       factor fitted per corner to the core's DC sweeps, and solves src's node over its own
+       impedance.
+     - bench ``model`` and row ``model_agreement`` at all five corners, ss_cold included (0.01 to
+       0.09 dB); ``tests/test_model.py`` (series against the exact solution at large and small Vov0,
+       the branch with one device off)
    * - R7
      - With the stage and its load dominant, the noise floor misses -135 dBc/Hz at the hot corners.
      - stretch only
      - None. The figure is a linear ``.noise`` estimate that misses noise folded by the squaring,
        and is printed as such.
-     - stretch row ``phase_noise_floor`` printed at every corner
+     - stretch row ``phase_noise_floor`` printed at every corner by the bench ``noise``; the model's
+       phase-noise law ``doubled_phase_noise_dbc`` (6.02 dB, floor added as power) in
+       ``tests/test_model.py``
 
 Cases of the second review
 --------------------------

@@ -369,6 +369,10 @@ rejection once the LO line is unbalanced. Each corner's run takes 30 to 40 s on 
   (the planted fault ``gain_load_width``) the error grows to 0.56 dB at ss_hot and 0.54 dB at
   ss_cold, because the chain is linear and the stage compresses once the cascode leaves its
   headroom.
+- **A run of the faults check alone timed out.** ``signoff run signoff/doubler.toml --only faults``
+  reran every row on a clean copy on one core and stopped after 60 minutes. With ``--only
+  spec,faults -j 3`` the rows took 28 minutes and the two faults 40 s, and both were caught
+  (``gain_load_width`` by cascode_headroom at 26.4 mV at ss_hot).
 
 Control logic
 -------------

@@ -275,7 +275,7 @@ Amplitude imbalance is taken as lo_p = A*r*sin(wt + phi/2) and lo_n = -(A/r)*sin
 r = 10^(dB/40), so the mean amplitude stays A. The imbalance limits are the value of each error alone
 at which the output's fundamental rejection falls to the fundamental_rejection row's bound (22 dB),
 found by bisection in 60 steps. To first order a threshold offset gives a source rejection of
-A/(2*dVt), and a beta mismatch d acts as dVt = Vov0*d. Imbalance puts a common-mode fundamental on
+A/(2*dVt), and a beta mismatch d leaks as much as an offset of Vov0*d. Imbalance puts a common-mode fundamental on
 the gates that src follows as 1/(1+eta).
 
 The output's phase noise is the LO's raised by 20*log10(2) = 6.02 dB and added as power to the

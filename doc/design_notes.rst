@@ -297,8 +297,8 @@ circuit's own floor (``doubled_phase_noise_dbc``). The floor is the noise bench'
 a linear ``.noise`` estimate that misses the noise that the squaring folds onto the carrier, so the
 sum is a lower bound. The model bench does not rerun the noise bench.
 
-Results of ``signoff sim signoff/doubler.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---samples 0 -j 3`` (model against the transistors, core and gain stage extracted):
+Results of ``signoff run signoff/doubler.toml`` (model against the transistors, core and gain stage
+extracted):
 
 .. list-table::
    :header-rows: 1
@@ -316,19 +316,19 @@ Results of ``signoff sim signoff/doubler.toml model --corner tt,ss_cold,ss_hot,f
    * - tt
      - 0.199
      - 0.263
-     - 71.74
-     - 71.30
-     - 0.05
-     - 0.134
-     - 0.88
-     - 2.87
-     - 1.58
+     - 74.25
+     - 73.70
+     - 0.06
+     - 0.133
+     - 0.87
+     - 2.85
+     - 1.56
    * - ss_cold
      - 0.218
      - 0.313
-     - 75.24
-     - 74.88
-     - 0.04
+     - 75.42
+     - 75.02
+     - 0.05
      - 0.122
      - 0.80
      - 2.89
@@ -336,33 +336,33 @@ Results of ``signoff sim signoff/doubler.toml model --corner tt,ss_cold,ss_hot,f
    * - ss_hot
      - 0.175
      - 0.247
-     - 54.62
-     - 54.03
-     - 0.09
-     - 0.126
-     - 0.83
-     - 2.34
-     - 1.49
+     - 54.04
+     - 53.62
+     - 0.07
+     - 0.127
+     - 0.84
+     - 2.36
+     - 1.50
    * - ff_cold
      - 0.227
      - 0.294
-     - 82.69
-     - 82.62
-     - 0.01
-     - 0.132
-     - 0.87
-     - 3.28
-     - 1.55
+     - 88.58
+     - 88.22
+     - 0.04
+     - 0.129
+     - 0.85
+     - 3.21
+     - 1.52
    * - ff_hot
      - 0.189
      - 0.248
-     - 65.59
-     - 64.96
-     - 0.08
-     - 0.136
-     - 0.90
-     - 2.76
-     - 1.60
+     - 64.62
+     - 63.72
+     - 0.12
+     - 0.133
+     - 0.88
+     - 2.71
+     - 1.57
 
 The last four columns are the imbalance limits, each error alone. The input must be balanced to
 about 0.12 dB and 0.8 degrees for 22 dB of rejection, so the LO source, not the pair, sets the
@@ -375,18 +375,19 @@ rejection once the LO line is unbalanced. Each corner's run takes 30 to 40 s on 
   form, the same command: 0.28, 0.17, 0.52, 0.11 and 0.39 dB at tt, ss_cold, ss_hot, ff_cold and
   ff_hot). The pair's conductance falls near the LO peaks, where both overdrives drop towards
   sqrt(Vov0^2 - A^2), so the source pole sits lower over the cycle than the small-signal Z(f)
-  shows. Solving src's node with the pair's own current law took the errors to 0.01 to 0.09 dB.
+  shows. Solving src's node with the pair's own current law took the errors to 0.04 to 0.12 dB.
 - **The fitted Vov0 lies above the threshold-referenced value.** pair_dc reads 0.171 to 0.185 V as
   Vgs - Vth (README run), and the fit gives 0.175 to 0.227 V. The real device's curve is flatter
   than the square law's, so a fit of the curve over the LO's span must be used, not Vgs - Vth.
 - **With the cascode near its knee the model reads high.** On a copy with R_L drawn 4.73 um wide
-  (the planted fault ``gain_load_width``) the error grows to 0.56 dB at ss_hot and 0.54 dB at
-  ss_cold, because the chain is linear and the stage compresses once the cascode leaves its
-  headroom.
+  (the planted fault ``gain_load_width``, model and gain_ac benches at the five corners) the error
+  grows to 0.56 dB at ss_cold and 0.43 dB at ss_hot, because the chain is linear and the stage
+  compresses once the cascode leaves its headroom.
 - **A run of the faults check alone timed out.** ``signoff run signoff/doubler.toml --only faults``
   reran every row on a clean copy on one core and stopped after 60 minutes. With ``--only
-  spec,faults -j 3`` the rows took 28 minutes and the two faults 40 s, and both were caught
-  (``gain_load_width`` by cascode_headroom at 26.4 mV at ss_hot).
+  spec,faults -j 3`` the rows took 28 minutes and the faults 40 s. In the whole run on eight cores
+  the rows take 13 minutes and the three faults 36 s, and every fault is caught
+  (``gain_load_width`` by cascode_headroom at -46 mV at ff_hot).
 
 Control logic
 -------------

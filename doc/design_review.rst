@@ -63,8 +63,8 @@ Findings of the first review
      - The model solves the pair's current sum exactly on both branches, with Vov0 and the body
        factor fitted per corner to the core's DC sweeps, and solves src's node over its own
        impedance.
-     - bench ``model`` and row ``model_agreement`` at all five corners, ss_cold included (0.01 to
-       0.09 dB); ``tests/test_model.py`` (series against the exact solution at large and small Vov0,
+     - bench ``model`` and row ``model_agreement`` at all five corners, ss_cold included (0.04 to
+       0.12 dB); ``tests/test_model.py`` (series against the exact solution at large and small Vov0,
        the branch with one device off)
    * - R7
      - With the stage and its load dominant, the noise floor misses -135 dBc/Hz at the hot corners.

@@ -218,6 +218,12 @@ Bias
   from 5.12 to 5.27 mA, and sigma/mean of i_gain over 30 samples fell from 0.86% to 0.47%
   (``signoff sim signoff/doubler.toml startup --corner tt --samples 30``). What remains at the
   crossings is in the core's tail law (doc/crossings.rst).
+- **The worst mismatch sample at ss_hot came down to 50.3 mV.** The new devices moved every sample's
+  draws, so the whole run's 30 samples are a new set. Its worst, sample 22, has the lowest gain of
+  the set (8.76 at 2.4 GHz, ``signoff sim signoff/doubler.toml gain_ac pair_dc --corner ss_hot
+  --samples 30``) with drn spread by 34 mV (sigma) over the set, which points at the gain stage's
+  three-finger replica. A longer or larger replica is the next step for this margin, and it needs the
+  gain stage redrawn.
 
 Buffer
 ------

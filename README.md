@@ -16,13 +16,13 @@ A filterless frequency doubler for the LO of a 2.4 GHz transceiver, on SKY130. I
 | block | file | contents |
 |---|---|---|
 | core | `blocks/core.spice`, `layout/core.py` | pair of 2 x 100 um / 0.5 um in one row of quarters ordered ABBA BAAB with abutted dummies, tail of 32 fixed and 7 switched units with its two-unit reference in the middle of the array; drawn |
-| gain | `blocks/gain.spice`, `layout/gain.py` | C_c of 4 pF, M_cs (300 um / 0.18 um, 1.5 mA) under a cascode, R_L of 640 Ohm, replicas built of the stage's own fingers; drawn |
+| gain | `blocks/gain.spice`, `layout/gain.py` | C_c of 4 pF, M_cs (300 um / 0.18 um, 1.7 mA) under a cascode, R_L of 640 Ohm, replicas built of the stage's own fingers; drawn |
 | buffer | `blocks/buffer.spice` | C_b, R_b, nfet follower (60 um / 0.25 um) in an isolated p-well with its body on its source, sink, level replica |
-| bias | `blocks/bias.spice` | beta multiplier at L = 4 um with res_high_po and its start-up, threshold-referenced tail branch, outputs, power-down switches |
-| control | `rtl/control.sv` | thermometer decode of trim, every output off while pd is high; synthesised to sky130_fd_sc_hd |
+| bias | `blocks/bias.spice` | beta multiplier at L = 4 um with res_high_po and its start-up, threshold-referenced tail branch, a supply-tracking (vdd - Vsg)/R branch for the gain stage, outputs, power-down switches |
+| control | `rtl/control.sv`, `tb/`, `flow/control/` | thermometer decode of trim, every output off while pd is high; synthesised to sky130_fd_sc_hd, checked in Icarus and taken through the stock OpenROAD flow |
 | doubler | `blocks/doubler.spice` | the five blocks and the estimated wire loads of the nets between them |
 
-Transistor sizes start from gm/ID tables made in ngspice on the kit (`make gmid`), and the reason for every size, resistors and capacitors included, stands beside the device. The core and the gain stage are drawn by short gdstk scripts (`make layout` writes `build/layout/`), and pass DRC and LVS in `signoff/core.toml` and `signoff/gain.toml`. Design choices and the failures met on the way are in `doc/design_notes.rst`, the reviews in `doc/design_review.rst`, and the runs at the crossings of the ranges in `doc/crossings.rst`.
+Transistor sizes start from gm/ID tables made in ngspice on the kit (`make gmid`), and the reason for every size, resistors and capacitors included, stands beside the device. The core and the gain stage are drawn by short gdstk scripts (`make layout` writes `build/layout/`), and pass DRC and LVS in `signoff/core.toml` and `signoff/gain.toml`. The datasheet is `doc/datasheet.rst`, made by `make datasheet` from the sign-off runs. The error model that stands behind it is `lodoubler/model.py`. Design choices and the failures met on the way are in `doc/design_notes.rst`, the reviews in `doc/design_review.rst`, and the runs at the crossings of the ranges in `doc/crossings.rst`.
 
 ![core](doc/layout_core.png)
 
@@ -32,23 +32,27 @@ Transistor sizes start from gm/ID tables made in ngspice on the kit (`make gmid`
 
 ## Results
 
-The figures below come from `signoff run signoff/doubler.toml` on this revision. The core and the gain stage are simulated from their extracted layouts (capacitance only), and the bias, the buffer and the control logic from their schematics, with junction areas and estimated loads for the wires between blocks. signoff's own table labels these rows "on the schematic" because part of the circuit is still schematic. Rejection rows and the mismatch rows are the worst of 30 fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C), ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C).
+The figures below come from `signoff run signoff/doubler.toml` on this revision, the same run that the datasheet is made from. The core and the gain stage are simulated from their extracted layouts (capacitance only), and the bias, the buffer and the control logic from their schematics, with junction areas and estimated loads for the wires between blocks. signoff's own table labels these rows "on the schematic" because part of the circuit is still schematic. Rejection rows and the mismatch rows are the worst of 30 fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C), ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C). The run ends SIGNOFF PASS.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| second harmonic at the output, tt | at least 50 mV | 71.3 mV | tt | met |
-| second harmonic at the output, every corner | at least 50 mV | 54.0 mV | ss_hot | met |
-| fundamental rejection | at least 22 dB | 22.6 dB | ss_hot | met |
-| third harmonic rejection | at least 25 dB | 54.8 dB | ff_cold | met |
-| fourth harmonic rejection | at least 25 dB | 33.8 dB | ff_cold | met |
+| second harmonic at the output, tt | at least 50 mV | 73.7 mV | tt | met |
+| second harmonic at the output, every corner | at least 50 mV | 53.6 mV | ss_hot | met |
+| fundamental rejection | at least 22 dB | 25.8 dB | ss_hot | met |
+| third harmonic rejection | at least 25 dB | 54.1 dB | ff_hot | met |
+| fourth harmonic rejection | at least 25 dB | 35.0 dB | ff_hot | met |
 | h2 window over 0.8 to 1.25 GHz | at most 6 dB | 3.6 dB | ss_hot | met |
-| bias settling after a 1 us ramp and after pd | at most 1 us | 0.48 us | ss_cold | met |
-| supply current, tt | at most 6 mA | 5.12 mA | tt | met |
-| model agreement | at most 1.5 dB | | | model not built |
-| phase-noise floor at 10 MHz (stretch) | at most -135 dBc/Hz | -130.5 dBc/Hz | ss_hot | missed (stretch) |
-| control logic bench, reset test, slack, routing | | | | not built |
+| bias settling after a 1 us ramp and after pd | at most 1 us | 0.43 us | ss_hot | met |
+| supply current, tt | at most 6 mA | 5.27 mA | tt | met |
+| model against the transistors, h2 | at most 1.5 dB | 0.12 dB | ff_hot | met (model) |
+| phase-noise floor at 10 MHz (stretch) | at most -135 dBc/Hz | -130.4 dBc/Hz | ss_hot | missed (stretch) |
+| control logic testbench failures | 0 | 0 | RTL and gate netlist | met |
+| unknown outputs in the power-up test | 0 | 0 | RTL and gate netlist | met |
+| worst slack, slow corner, 5% derate | at least 0 ns | 0.471 ns | routed block | met |
+| worst slack, fast corner, 5% derate | at least 0 ns | 1.476 ns | routed block | met |
+| routing and DRC violations | 0 | 0 | routed block | met |
 
-h2 at the output is 71.3, 74.9, 54.0, 82.6 and 65.0 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. The same circuit with every block as its schematic gives 78.4, 81.6, 61.3, 88.0 and 72.3 mV (`signoff sim signoff/doubler.toml harmonics --schematic`), so the extraction costs 0.6 to 1.1 dB.
+h2 at the output is 73.7, 75.0, 53.6, 88.2 and 63.7 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. The error model (`lodoubler/model.py`, bench `model`) is fitted at each corner from block simulations on the same netlists and predicts 74.3, 75.4, 54.0, 88.6 and 64.6 mV. It also gives the input imbalance at which the fundamental rejection falls to 22 dB, each error alone: 0.12 to 0.13 dB of amplitude, 0.80 to 0.88 degrees of phase, 2.4 to 3.2 mV of pair offset or 1.4 to 1.6% of beta mismatch. The LO's balance, not the pair, therefore sets the rejection in most systems, and the datasheet gives the budget.
 
 The same run holds the design's own rows, which cover the findings of the reviews:
 
@@ -56,26 +60,30 @@ The same run holds the design's own rows, which cover the findings of the review
 |---|---|---|---|---|
 | pair overdrive Vov0 | 0.165 to 0.21 V | 0.171 to 0.185 V | ss_hot, ff_cold | met |
 | sqrt(2)*Vov0 at trim codes 0 and 7 | at least 0.21 V | 0.226 V | ss_hot, code 0 | met |
-| h2 at the output at trim codes 0 and 7 | at least 50 mV | 52.4 mV | ss_hot, code 7 | met |
-| h2 at the output, worst of 30 samples | at least 50 mV | 51.9 mV | ss_hot | met |
-| supply current, worst of 30 samples at tt | at most 6 mA | 5.31 mA | tt | met |
+| h2 at the output at trim codes 0 and 7 | at least 50 mV | 52.0 mV | ss_hot, code 7 | met |
+| h2 at the output, worst of 30 samples | at least 50 mV | 50.3 mV | ss_hot | met |
+| supply current, worst of 30 samples at tt | at most 6 mA | 5.49 mA | tt | met |
 | sigma of the pair's threshold difference, 30 samples | at most 0.85 mV | 0.62 mV | tt | met |
-| sigma/mean of i_core, i_gain and i_buf, 30 samples | at most 2.5% | 0.87% | tt | met |
-| gain stage at 2.4 GHz, gate to drain | at least 8 | 9.35 | ss_hot | met |
-| M_cs's drain above its Vdsat | at least 50 mV | 131 mV | ss_hot | met |
-| cascode's drain above mid plus its Vdsat | at least 50 mV | 212 mV | ss_hot | met |
+| sigma/mean of i_core, i_gain and i_buf, 30 samples | at most 2.5% | 1.00% | tt | met |
+| gain stage at 2.4 GHz, gate to drain | at least 8 | 9.23 | ss_hot | met |
+| M_cs's drain above its Vdsat | at least 50 mV | 123 mV | ss_hot | met |
+| cascode's drain above mid plus its Vdsat | at least 50 mV | 153 mV | ff_hot | met |
 | tail reference at the live operating point | at least 40 uA | 86.5 uA | ss_hot | met |
 | supply current in power-down | at most 10 uA | 0.17 uA | ss_hot | met |
+
+The worst mismatch sample at ss_hot (50.3 mV) has the lowest gain-stage gain of the 30 (8.76 at 2.4 GHz) and a Vov0 of 0.175 V. Its margin over 50 mV is the smallest in the design. The spread of the gain stage's current comes mostly from its three-finger replica.
 
 The drawn blocks have their own configurations, each run on the block alone from its extracted layout at the five corners, fed by the bias block's schematic and loaded by the next stage's:
 
 | configuration | row | bound | worst | verdict |
 |---|---|---|---|---|
-| `signoff/core.toml` | h2 at src into the gain stage | at least 6.9 mV | 7.20 mV (ff_cold) | SIGNOFF PASS |
+| `signoff/core.toml` | h2 at src into the gain stage | at least 6.9 mV | 7.13 mV (ff_cold) | SIGNOFF PASS |
 | `signoff/core.toml` | systematic threshold difference from the drawn diffusion lengths | within 0.3 mV | 0.000 mV | |
-| `signoff/gain.toml` | gain at 2.4 GHz, gate to drain | at least 8 | 9.60 (ss_hot) | SIGNOFF PASS |
+| `signoff/gain.toml` | gain at 2.4 GHz, gate to drain | at least 8 | 9.48 (ss_hot) | SIGNOFF PASS |
 
-The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. A guard run (`make guard`) adds C_c's met3 plate (33 fF for the 4 pF C_c) to src and doubles every inter-block wire load on the schematic: h2 falls to 56.4 mV at ss_hot and stays at least 68.7 mV at the other corners. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage runs out of headroom at 1.62 V when hot with low resistors (h2 29.3 and 40.5 mV). What is not met or not built yet is listed, with its figure and reason, in `signoff/pending`, which CI prints.
+Three planted faults are caught in the run: the start-up pull-up drawn with the wrong polarity (bias_settling), R_L drawn 4.73 um wide in the gain stage's layout (cascode_headroom, -46 mV at ff_hot, and the model's fitted stage gain falls from 11.67 to 7.14 there), and the trim decode off by one code in the RTL (control_bench, 28 failures). A layout fault in the core, one finger's gate drawn to the other side's LO line, is caught by LVS in `signoff/core.toml`.
+
+The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. Doubling adds 6.02 dB to the LO's own phase noise, which the datasheet adds to this floor. A guard run (`make guard`) adds C_c's met3 plate (33 fF for the 4 pF C_c) to src and doubles every inter-block wire load on the schematic. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage keeps its gain and headroom everywhere, and h2 stays at least 53.1 mV except at 1.62 V, hot, with slow devices and low resistors (45.9 mV), where the tail's overdrive rises. What is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -89,7 +97,7 @@ The phase-noise figure is a linear `.noise` estimate at the operating point. It 
 
 ## Use
 
-The project needs the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, Yosys and the `signoff` sign-off tool on the path. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
+The project needs the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), and the `signoff` sign-off tool on the path. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
 
 The main job, the harmonics testbench at the typical corner (it installs the Python packages, synthesises the control logic and prints the figures):
 
@@ -103,4 +111,4 @@ The tests, as CI runs them:
 make check
 ```
 
-`.ci/run` runs `make check` and then `signoff run` on every configuration in `signoff/`. Other targets: `make gmid` writes the gm/ID tables to `build/gmid/tables.txt`, `make layout` draws the core and the gain stage and renders their pictures, `make signoff` runs the whole sign-off, and `make crossings` and `make guard` run the records that CI leaves out (`runs/`).
+`.ci/run` runs `make check`, then `signoff run` on every configuration in `signoff/`, then `make datasheet`. Other targets: `make gmid` writes the gm/ID tables to `build/gmid/tables.txt`, `make layout` draws the core and the gain stage and renders their pictures, `make signoff` runs the whole sign-off, `make datasheet` writes `doc/datasheet.rst` and its plots from the last sign-off runs (and runs them first where a report is missing), `make control-bench` and `make control-flow` run the control logic's testbenches and flow, and `make crossings` and `make guard` run the records that CI leaves out (`runs/`).

@@ -36,7 +36,7 @@ xpc pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=
 * the resistor corner, and it takes a share of the supply. Constant gm alone let the drop grow as the
 * resistors fell and left the cascode in triode at 1.62 V, hot, with low resistors.
 xptrack ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ two 40/4 units, 22 uA at tt, Vsg near 1.2 V
-xrtrack ptrack rbottom vss sky130_fd_pr__res_high_po w=1 l=80 $ 28 kOhm, 80 um2 holds the ratio to R_L's other resistors
+xrtrack ptrack rbottom vss sky130_fd_pr__res_high_po w=1 l=80 $ 26 kOhm at tt, 80 um2; i_gain's sigma/mean is 0.5% over 30 samples
 xtrackon rbottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable switch, under 0.5% of xrtrack
 
 * OUTPUTS

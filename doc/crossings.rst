@@ -152,8 +152,8 @@ resistors fall, and its weak-inversion device turns that into more gate voltage.
 2. **A supply-tracking part of i_gain**, (vdd - Vsg)/R in the same resistor as R_L, mixed with the
    two old laws (19, 23 and 44 uA at tt). The drop across R_L no longer moves with the resistor
    corner, so the gain stage's headroom and gain hold at every crossing, and ff_hot_1v62 rose from
-   40.5 to 53.1 mV and ss_lowrc_hot from 29.3 to 45.9 mV. ss_hot moved from 54.0 to 53.7 mV and
-   from 51.9 to 51.4 mV on its worst mismatch sample. Kept, and the figures above are this design's.
+   40.5 to 53.1 mV and ss_lowrc_hot from 29.3 to 45.9 mV. ss_hot moved from 54.0 to 53.6 mV
+   (``signoff run signoff/doubler.toml``). Kept, and the figures above are this design's.
 3. **The constant-overdrive branch fed from the supply-tracking reference**, wholly or half. At
    ss_lowrc_hot Vov0 fell to 0.162 and 0.184 V, but at ss_hot it fell to 0.151 and 0.162 V, under the
    0.165 V floor of the overdrive band, because the reference now follows the supply. Not kept.

@@ -214,9 +214,9 @@ Bias
   carried most of the current (-98 mV at ss_cold_1v98 with no constant-gm part). The mix of 19, 23 and 44 uA at tt was taken from
   runs of each law at the five corners and the seven crossings, for the largest gain at ss_hot with
   at least 100 mV of margin at M_cs and the cascode everywhere. The gain at 2.4 GHz is now at least
-  9.23 at every corner and crossing. ss_hot lost 0.1 dB (h2 54.0 to 53.7 mV), the supply at tt rose
-  from 5.12 to 5.27 mA, and sigma/mean of i_gain over 30 samples fell from 0.86% to 0.47%
-  (``signoff sim signoff/doubler.toml startup --corner tt --samples 30``). What remains at the
+  9.23 at every corner and crossing. ss_hot lost 0.1 dB (h2 54.0 to 53.6 mV in ``signoff run signoff/doubler.toml``), the supply at tt rose
+  from 5.12 to 5.27 mA, and sigma/mean of i_gain over 30 samples fell from 0.86% to 0.50%. What
+  remains at the
   crossings is in the core's tail law (doc/crossings.rst).
 - **The worst mismatch sample at ss_hot came down to 50.3 mV.** The new devices moved every sample's
   draws, so the whole run's 30 samples are a new set. Its worst, sample 22, has the lowest gain of
@@ -485,9 +485,9 @@ The fault ``control_decode_off_by_one`` (``tests/faults/``) turns the decode int
 turns on one tail unit too many at codes 0 to 6. It gives 14 failures on the RTL and 14 on the
 netlist synthesised from it (``make control-bench`` in a patched copy). In ``signoff run
 signoff/doubler.toml --only faults -j 2`` the patched copy failed control_bench with the same 28
-failures, but the check itself ended in an error. Its clean copy runs every row of the
-configuration, and on one core that had not finished after signoff's 60 minutes, so the catch is
-not yet confirmed by signoff.
+failures, but the check itself ended in an error, because its clean copy runs every row of the
+configuration and on one core that had not finished after signoff's 60 minutes. The whole run on
+eight cores (``signoff run signoff/doubler.toml``) finishes the check, and the fault is caught there.
 
 Outside CI, both testbenches were also run once on the flow's routed netlist (``6_final.v``) with
 the same cell models, and gave 0 failures and 0 unknown outputs.

@@ -133,10 +133,10 @@ another configuration is named.
    * - C2
      - M_cs's drain sat at its knee at ss_cold, and the lift of the cascode gate followed i_gain.
      - gain stage under 8 at ff_hot
-     - Gain stage at L = 0.18 um, a larger lift resistor, and i_gain partly from the tail branch,
-       so the drop across R_L no longer closes the cascode's headroom at the hot corners. At 1.62 V
-       with low resistors and hot it still does (``doc/crossings.rst``, listed in
-       ``signoff/pending``).
+     - Gain stage at L = 0.18 um, a larger lift resistor, and i_gain partly from the tail branch
+       and partly (vdd - Vsg)/R in the same resistor as R_L, so the drop across R_L no longer closes
+       the cascode's headroom at the hot corners or at the crossings of the ranges
+       (``make crossings``, ``doc/crossings.rst``).
      - rows ``common_source_headroom`` and ``cascode_headroom`` (each at least 50 mV) and
        ``gain_stage_2g4`` at every corner; row ``gain_stage_2g4`` of ``signoff/gain.toml`` on the
        extracted stage alone
@@ -145,8 +145,9 @@ another configuration is named.
        extraction or for C_c's met3 plate, which the MIM model leaves out.
      - h2_output and h2_flatness on the extracted layout
      - Follower at 60/0.25 um and the gain stage and bias changes above. The schematic gives at
-       least 61.3 mV at every corner, the guard run 56.4 mV and the extracted core and gain stage
-       54.0 mV, each worst at ss_hot.
+       least 61.0 mV at every corner (``signoff sim signoff/doubler.toml harmonics --schematic``),
+       the guard run 56.0 mV (``make guard``) and the extracted core and gain stage 53.6 mV
+       (``signoff run signoff/doubler.toml``), each worst at ss_hot.
      - ``make guard`` (recorded in the README); rows ``h2_output`` and ``h2_flatness`` with core
        and gain extracted
    * - C4

@@ -52,7 +52,7 @@ The figures below come from `signoff run signoff/doubler.toml` on this revision,
 | worst slack, fast corner, 5% derate | at least 0 ns | 1.476 ns | routed block | met |
 | routing and DRC violations | 0 | 0 | routed block | met |
 
-h2 at the output is 73.7, 75.0, 53.6, 88.2 and 63.7 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. The error model (`lodoubler/model.py`, bench `model`) is fitted at each corner from block simulations on the same netlists and predicts 74.3, 75.4, 54.0, 88.6 and 64.6 mV. It also gives the input imbalance at which the fundamental rejection falls to 22 dB, each error alone: 0.12 to 0.13 dB of amplitude, 0.80 to 0.88 degrees of phase, 2.4 to 3.2 mV of pair offset or 1.4 to 1.6% of beta mismatch. The LO's balance, not the pair, therefore sets the rejection in most systems, and the datasheet gives the budget.
+h2 at the output is 73.7, 75.0, 53.6, 88.2 and 63.7 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. The error model (`lodoubler/model.py`, bench `model`) is fitted at each corner from block simulations on the same netlists and predicts 74.3, 75.4, 54.0, 88.6 and 64.6 mV. It also gives the input imbalance at which the fundamental rejection falls to 22 dB, each error alone: 0.12 to 0.13 dB of amplitude, 0.80 to 0.88 degrees of phase, 2.4 to 3.2 mV of pair offset or 1.4 to 1.6% of beta mismatch. An LO balanced worse than that, not the pair, sets the rejection, and the datasheet gives the budget.
 
 The same run holds the design's own rows, which cover the findings of the reviews:
 
@@ -83,7 +83,7 @@ The drawn blocks have their own configurations, each run on the block alone from
 
 Three planted faults are caught in the run: the start-up pull-up drawn with the wrong polarity (bias_settling), R_L drawn 4.73 um wide in the gain stage's layout (cascode_headroom, -46 mV at ff_hot, and the model's fitted stage gain falls from 11.67 to 7.14 there), and the trim decode off by one code in the RTL (control_bench, 28 failures). A layout fault in the core, one finger's gate drawn to the other side's LO line, is caught by LVS in `signoff/core.toml`.
 
-The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. Doubling adds 6.02 dB to the LO's own phase noise, which the datasheet adds to this floor. A guard run (`make guard`) adds C_c's met3 plate (33 fF for the 4 pF C_c) to src and doubles every inter-block wire load on the schematic. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage keeps its gain and headroom everywhere, and h2 stays at least 53.1 mV except at 1.62 V, hot, with slow devices and low resistors (45.9 mV), where the tail's overdrive rises. What is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints.
+The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. Doubling adds 6.02 dB to the LO's own phase noise, which the datasheet adds to this floor. The same circuit with every block as its schematic gives 81.2, 81.7, 61.0, 94.8 and 71.7 mV (`signoff sim signoff/doubler.toml harmonics --schematic`). A guard run (`make guard`) adds C_c's met3 plate (33 fF for the 4 pF C_c) to src and doubles every inter-block wire load on the schematic: h2 falls to 56.0 mV at ss_hot and stays at least 68.2 mV at the other corners. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage keeps its gain and headroom everywhere, and h2 stays at least 53.1 mV except at 1.62 V, hot, with slow devices and low resistors (45.9 mV), where the tail's overdrive rises. What is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints.
 
 ## Pins
 

@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup control control-bench control-flow layout gmid test harmonics signoff datasheet crossings guard check demo clean
+.PHONY: all setup control control-bench control-flow layout gmid test harmonics signoff datasheet crossings guard settling check demo clean
 
 all: control layout
 
@@ -99,6 +99,18 @@ crossings: control layout
 # Outside CI: the schematic with C_c's plate parasitic and doubled inter-block wire loads
 guard: control
 	$(SIGNOFF) sim runs/guard.toml harmonics band --samples 0 -j $(JOBS) --out build/guard
+
+# SETTLING CHECK
+# Outside CI: the harmonics testbench at its own settling and at the 50 ns of the earlier benches, on
+# the same 30 samples at ss_hot, compared sample by sample
+SETTLE_REFERENCE := 5e-08
+SETTLE_CANDIDATE := 2e-08
+
+settling: control layout
+	$(SIGNOFF) sim signoff/doubler.toml harmonics --corner ss_hot --samples 30 -j $(JOBS) \
+	  --at settle=$(SETTLE_CANDIDATE),$(SETTLE_REFERENCE) --out build/settling
+	$(PYTHON) -m lodoubler.settlecompare build/settling/spec/values.csv \
+	  --reference $(SETTLE_REFERENCE) --candidate $(SETTLE_CANDIDATE)
 
 check: setup
 	$(MAKE) all

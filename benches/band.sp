@@ -19,12 +19,12 @@ rlon lo_n_source lo_n 50
 .control
 save v(out)
 
-* 50 ns for the coupling networks (C_b with R_b is 9.7 ns), then 8 whole input periods at each frequency
+* 20 ns for the coupling networks (near 4 ns each), then 8 whole input periods at each frequency
 foreach frequency 0.8e9 0.9e9 1.0e9 1.1e9 1.2e9 1.25e9
   alterparam flo = $frequency
   reset
-  let stop = 50e-9 + 8 / $frequency
-  tran 2p $&stop 49n 5p
+  let stop = 20e-9 + 8 / $frequency
+  tran 2p $&stop 19n 5p
   wrdata band_$frequency v(out)
 end
 .endc

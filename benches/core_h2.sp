@@ -33,8 +33,8 @@ rseg6 0 seg_en6 1k
 .control
 save v(src)
 
-* 50 ns for C_c with R_g and the bias lines, then 8 whole input periods
-tran 2p 56.6667n 49n 5p
+* 20 ns for C_c with R_g, then 8 whole input periods
+tran 2p 26.6667n 19n 5p
 wrdata core_h2.dat v(src)
 .endc
 .end

@@ -14,13 +14,18 @@ rlop lo_p_source lo_p 50
 rlon lo_n_source lo_n 50
 
 .include $ROOT/benches/pins.inc
+.param settle = 20e-9
+.csparam settle = {settle}
 
 .control
 save v(out) i(vdd)
 
-* 50 ns for the coupling networks (C_b with R_b is 9.7 ns), then 8 whole input periods
-tran 2p 56.6667n 49n 5p
-meas tran idd_avg avg i(vdd) from=50n to=56.6667n
+* 20 ns for the coupling networks (R_g with C_c and R_b with C_b, near 4 ns each), then 8 whole
+* input periods; the spectrum's fit takes out what is left of their drift
+let stop = settle + 8 / 1.2e9
+let begin = settle - 1e-9
+tran 2p $&stop $&begin 5p
+meas tran idd_avg avg i(vdd) from=$&settle to=$&stop
 let idd_ma = -idd_avg * 1000
 print idd_ma
 wrdata harmonics.dat v(out)

@@ -23,7 +23,7 @@ wrdata noise.dat onoise_spectrum
 
 * carrier from a short transient
 save v(out)
-tran 2p 56.6667n 49n 5p
+tran 2p 26.6667n 19n 5p
 wrdata carrier.dat v(out)
 .endc
 .end

@@ -23,6 +23,7 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, required=True)
     arguments = parser.parse_args(argv)
     levels = []
+    top = None
     try:
         for item in arguments.records:
             path, _, frequency = item.rpartition(":")
@@ -33,11 +34,14 @@ def main(argv=None):
             h2 = harmonics(time, value, f0, arguments.periods)[2]
             print(f"h2 at {f0 / 1e9:g} GHz input: {h2 * 1e3:.4g} mV", file=sys.stderr)
             levels.append(h2)
+            if top is None or f0 > top[0]:
+                top = (f0, h2)
         window = window_db(levels)
     except (RecordError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"h2_window_db = {window:.6g}")
+    print(f"h2_top_mv = {top[1] * 1e3:.6g}")
     return 0
 
 

@@ -11,12 +11,18 @@ from lodoubler.records import RecordError, read_record
 FLOOR_DB = 300.0
 
 
-def harmonics(time, value, f0, periods, end=None, count=4, points=512):
-    """Peak amplitudes at k*f0 for k = 0..count (k = 0 is the mean) over the last whole periods."""
+def harmonics(time, value, f0, periods, end=None, count=4, points=512, fitted=8):
+    """Peak amplitudes at k*f0 for k = 0..count (k = 0 is the mean) over the last whole periods.
+
+    The tones up to `fitted` are fitted by least squares together with an offset, a ramp and a
+    parabola, so that a baseline still settling in the window leaks nothing into the tones.
+    """
     time = numpy.asarray(time, dtype=float)
     value = numpy.asarray(value, dtype=float)
     if periods < 1 or f0 <= 0:
         raise ValueError("need f0 > 0 and at least one period")
+    if fitted < count or points < 4 * fitted:
+        raise ValueError(f"cannot fit {fitted} tones with {points} points a period for harmonic {count}")
     end = time[-1] if end is None else end
     start = end - periods / f0
     if start < time[0] - 1e-18 or end > time[-1] + 1e-18:
@@ -28,13 +34,22 @@ def harmonics(time, value, f0, periods, end=None, count=4, points=512):
     if numpy.max(numpy.diff(edges)) > 1 / (16 * count * f0):
         raise RecordError(f"time step of {numpy.max(numpy.diff(edges)):.3g} s is too coarse for harmonic {count}")
 
-    grid = start + numpy.arange(periods * points) / (points * f0)
+    grid = start + (numpy.arange(periods * points) + 0.5) / (points * f0)
     sampled = numpy.interp(grid, time, value)
     phase = 2 * math.pi * f0 * (grid - start)
-    amplitudes = [float(numpy.mean(sampled))]
+
+    # BASELINE AND TONES
+    # The baseline is in Legendre terms of the window's own time, so its mean is the offset alone.
+    across = 2 * (grid - start) * f0 / periods - 1
+    columns = [numpy.ones_like(across), across, 1.5 * across**2 - 0.5]
+    for k in range(1, fitted + 1):
+        columns += [numpy.cos(k * phase), numpy.sin(k * phase)]
+    solution, _, rank, _ = numpy.linalg.lstsq(numpy.column_stack(columns), sampled, rcond=None)
+    if rank < len(columns):
+        raise RecordError("the window's baseline and tones cannot be told apart")
+    amplitudes = [float(solution[0])]
     for k in range(1, count + 1):
-        projection = numpy.mean(sampled * numpy.exp(-1j * k * phase))
-        amplitudes.append(float(2 * abs(projection)))
+        amplitudes.append(float(math.hypot(solution[1 + 2 * k], solution[2 + 2 * k])))
     return numpy.array(amplitudes)
 
 

@@ -46,6 +46,36 @@ def test_window_ends_off_period_boundary():
     assert found[4] == pytest.approx(2e-3, rel=5e-3)
 
 
+def plain_projection(time, value, k, periods=8):
+    start = time[-1] - periods / F0
+    grid = start + (numpy.arange(periods * 512) + 0.5) / (512 * F0)
+    sampled = numpy.interp(grid, time, value)
+    return 2 * abs(numpy.mean(sampled * numpy.exp(-2j * math.pi * k * F0 * (grid - start))))
+
+
+def test_tones_on_a_settling_baseline():
+    time = uneven_time(12 / F0)
+    drift = 20e-3 * numpy.exp(-time / 12e-9)
+    value = tone(time) + drift
+    found = spectrum.harmonics(time, value, F0, periods=8)
+    for k in range(1, 5):
+        assert found[k] == pytest.approx(TONES[k], rel=2e-3)
+
+    # the drift alone moves a plain projection's h1 by five times the tolerance
+    assert abs(plain_projection(time, value, 1) / TONES[1] - 1) > 0.01
+    window = time >= time[-1] - 8 / F0
+    assert found[0] == pytest.approx(TONES[0] + numpy.mean(drift[window]), abs=0.2e-3)
+
+
+def test_settling_baseline_either_sign():
+    time = uneven_time(12 / F0)
+    for sign in (1, -1):
+        value = tone(time, phase=2.0) + sign * 15e-3 * numpy.exp(-time / 12e-9)
+        found = spectrum.harmonics(time, value, F0, periods=8)
+        assert found[1] == pytest.approx(TONES[1], rel=2e-3)
+        assert found[2] == pytest.approx(TONES[2], rel=2e-3)
+
+
 def test_record_shorter_than_window_fails():
     time = uneven_time(5 / F0)
     with pytest.raises(RecordError):
@@ -83,7 +113,23 @@ def test_band_window_either_order(tmp_path, capsys):
         records.append(f"{write_record(tmp_path / f'{number}.dat', time, value)}:{f0}")
     for order in (records, records[::-1]):
         assert band.main(["--periods", "8", *order]) == 0
-        assert capsys.readouterr().out == "h2_window_db = 6.0206\n"
+        lines = capsys.readouterr().out.splitlines()
+        assert lines[0] == "h2_window_db = 6.0206"
+        assert lines[1].startswith("h2_top_mv = ")
+        assert float(lines[1].split(" = ")[1]) == pytest.approx(100, rel=5e-3)
+
+
+def test_band_top_is_the_highest_frequency(tmp_path, capsys):
+    records = []
+    for number, (f0, level) in enumerate([(1.25e9, 40e-3), (0.8e9, 90e-3), (1.0e9, 70e-3)]):
+        time = uneven_time(10 / f0, step=2e-12 * 1.2e9 / f0)
+        value = 0.9 + level * numpy.cos(2 * math.pi * 2 * f0 * time)
+        records.append(f"{write_record(tmp_path / f'{number}.dat', time, value)}:{f0}")
+    for order in (records, records[::-1]):
+        assert band.main(["--periods", "8", *order]) == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(figures["h2_top_mv"]) == pytest.approx(40, rel=5e-3)
+        assert float(figures["h2_window_db"]) == pytest.approx(20 * math.log10(90 / 40), abs=0.01)
 
 
 def test_band_needs_two_records(tmp_path):

@@ -1,11 +1,11 @@
 """Per-sample differences between two settling times of the harmonics testbench, from one values.csv."""
 
 import argparse
-import csv
 import math
-import pathlib
 import re
 import sys
+
+from lodoubler.datasheet import DatasheetError, read_values
 
 H2_ROW = "h2_output_mismatch"
 REJECTION_ROWS = ("fundamental_rejection", "h3_rejection", "h4_rejection")
@@ -19,27 +19,16 @@ class ValuesError(Exception):
 
 def read_samples(path, rows):
     """{(row, settle, sample): value} for the sampled rows of a values.csv."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ValuesError(f"{path}: no such file")
+    try:
+        values = read_values(path)
+    except DatasheetError as error:
+        raise ValuesError(str(error)) from None
     found = {}
-    with path.open(newline="") as stream:
-        reader = csv.DictReader(stream)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValuesError(f"{path}: no row, where and value columns")
-        for number, record in enumerate(reader, start=2):
-            if record["row"] not in rows:
-                continue
-            settle, sample = SETTLE.search(record["where"] or ""), SAMPLE.search(record["where"] or "")
-            if not settle or not sample:
-                continue
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise ValuesError(f"{path}:{number}: not a number in {record['value']!r}") from None
-            if not math.isfinite(value):
-                raise ValuesError(f"{path}:{number}: value {value}")
-            found[(record["row"], settle.group(1), int(sample.group(1)))] = value
+    for row in rows:
+        for value in values.get(row, []):
+            settle, sample = SETTLE.search(value.where), SAMPLE.search(value.where)
+            if settle and sample:
+                found[(row, settle.group(1), int(sample.group(1)))] = value.value
     return found
 
 

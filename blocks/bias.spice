@@ -35,18 +35,29 @@ xpc pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=
 * The current is (vdd - Vsg)/R in the same resistor as R_L, so the drop across R_L does not move with
 * the resistor corner, and it takes a share of the supply. Constant gm alone let the drop grow as the
 * resistors fell and left the cascode in triode at 1.62 V, hot, with low resistors.
-xptrack ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ two 40/4 units, 22 uA at tt, Vsg near 1.2 V
-xrtrack ptrack rbottom vss sky130_fd_pr__res_high_po w=1 l=80 $ 26 kOhm at tt, 80 um2; i_gain's sigma/mean is 0.5% over 30 samples
-xtrackon rbottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable switch, under 0.5% of xrtrack
+xptrack ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ four 40/4 units, 44 uA at tt, Vsg near 1.2 V
+xrtrack ptrack rbottom vss sky130_fd_pr__res_high_po w=2 l=80 $ 13.2 kOhm at tt, 160 um2; twice the earlier current for the wider mirror on ptrack
+xtrackon rbottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable switch, under 1% of xrtrack
+
+* GAIN-STAGE OVERDRIVE BRANCH
+* A copy of the tail branch's law, built apart from it so that i_gain keeps a part that falls when hot
+* and does not grow with the supply whatever the tail branch becomes.
+xpxgain gain_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ one unit, 12.5 uA
+xmxgain gain_drain gain_tap vss vss sky130_fd_pr__nfet_01v8 w=224 l=1.2 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7 $ weak inversion at 0.05 uA/um, as xmx
+xrtopgain gain_drain gain_tap vss sky130_fd_pr__res_high_po w=0.7 l=500 $ 0.83 of xrbottomgain, as in the tail branch
+xrbottomgain gain_tap vss vss sky130_fd_pr__res_high_po w=0.7 l=600 $ about 1.8 uA, small against xmxgain
+xmrgain pgain gain_drain vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=4 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ half of xmr, 11.5 uA at tt, long for matching
+xpcgain pgain pgain vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 0.14 uA/um, gm/ID 15, leaves xmrgain its saturation margin at ss_cold
 
 * OUTPUTS
 xmocore i_core pcore vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ six xpc, 138 uA into the two-unit tail reference
-* The gain stage takes three parts: constant gm, a part of the tail branch's current, which falls when hot,
+* The gain stage takes three parts: constant gm, the overdrive branch's current, which falls when hot,
 * and the supply-tracking part. The mix was set at the five corners and the seven crossings of the
-* ranges for the least gain at ss_hot with at least 100 mV of margin at M_cs and the cascode.
-xmogain i_gain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ 1.5 units of 40/4, 19 uA constant gm at tt
-xmogaincore i_gain pcore vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ one xpc, 23 uA at tt
-xmogaintrack i_gain ptrack vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ twice xptrack, 44 uA at tt
+* ranges for at least 100 mV of margin at M_cs and at the cascode on every mismatch sample. Each part
+* is about 4.5 times the earlier one, because the gain stage's replica is now a quarter of M_cs.
+xmogain i_gain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=4 nf=14 ad=40.6 as=46.4 pd=284.06 ps=324.64 $ seven units of 40/4, 89 uA constant gm at tt
+xmogaincore i_gain pgain vdd vdd sky130_fd_pr__pfet_01v8 w=760 l=2 nf=38 ad=110.2 as=116 pd=771.02 ps=811.6 $ 9.5 xpcgain, 108 uA at tt, 67 uA at ss_hot
+xmogaintrack i_gain ptrack vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=4 nf=36 ad=104.4 as=110.2 pd=730.44 ps=771.02 $ 4.5 xptrack, 199 uA at tt
 xmobuf i_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ four units, 51 uA constant gm
 
 * POWER-DOWN SWITCHES
@@ -57,6 +68,8 @@ xoffxdrain xdrain bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xoffstartup startup bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
 xoffcore i_core bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
 xofftrack ptrack bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
+xoffpgain pgain bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
+xoffgaindrain gain_drain bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
 xoffgain i_gain bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
 xoffbuf i_buf bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries only the line's charge
 

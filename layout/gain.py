@@ -120,7 +120,7 @@ def nfet(x0, y0, width, length, fingers, source_down=1.0):
 def tap_rail(x0, x1, y0):
     rect(TAP, x0, y0 + 0.07, x1, y0 + 0.43)
     rect(PSDM, x0 - 0.125, y0 - 0.055, x1 + 0.125, y0 + 0.555)
-    cuts(LICON, 0.17, 0.34, x0 + 0.06, y0 + 0.165, x1 - 0.06, y0 + 0.335)
+    cuts(LICON, 0.17, 0.34, x0 + 0.12, y0 + 0.165, x1 - 0.12, y0 + 0.335)
     rect(LI, x0 + 0.02, y0 + 0.085, x1 - 0.02, y0 + 0.415)
     cuts(MCON, 0.17, 0.36, x0 + 0.06, y0 + 0.165, x1 - 0.06, y0 + 0.335)
     rect(M1, x0, y0, x1, y0 + 0.5)
@@ -169,15 +169,15 @@ label(M3, "src", 1.0, 1.0)
 
 # M_cs with its replica at the same finger pitch, sources on one tapped vss rail
 cs_y = 20.0
-mcs = nfet(49.0, cs_y, 5.0, 0.18, 60, source_down=2.0)
-mrep = nfet(mcs["x1"] + 1.5, cs_y, 5.0, 0.18, 3, source_down=2.0)
+mcs = nfet(49.0, cs_y, 5.0, 0.18, 52, source_down=2.0)
+mrep = nfet(mcs["x1"] + 1.5, cs_y, 5.0, 0.18, 13, source_down=2.0)
 rail_y = cs_y - 2.1
 tap_rail(mcs["x0"], mrep["x1"], rail_y)
 label(M1, "vss", mcs["x0"] + 0.5, rail_y + 0.25)
 
 casc_y = cs_y + 7.2
 mcasc = nfet(mcs["x0"] + 9.0, casc_y, 2.5, 0.18, 20, source_down=1.2)
-mrcasc = nfet(mrep["x0"], casc_y, 2.5, 0.18, 1, source_down=1.2)
+mrcasc = nfet(mrep["x0"], casc_y, 2.5, 0.18, 5, source_down=1.2)
 
 # mid: M_cs drains on met2, cascode sources on a met1 bar under the cascode
 mid_bar = casc_y - 1.2
@@ -195,10 +195,10 @@ via1(mrep["x1"] - 0.6, mid_bar, mrep["x1"] - 0.1, mid_bar + 0.5)
 # RESISTORS
 # xrg and xrcasc share their lower row of heads, R_L stands beside them.
 res_x = mrep["x1"] + 2.3
-rg = resistor(res_x, 27.0, 1.0, 5.5)
-rcasc = resistor(res_x + 1.5, 27.0, 1.0, 16.0)
-rl = resistor(res_x + 3.0, 30.0, 5.73, 10.0)
-resistor_implants(res_x, 27.0 - 2.08, res_x + 3.0 + 5.73, 43.0 + 2.08)
+rg = resistor(res_x, 27.0, 1.0, 2.2)
+rcasc = resistor(res_x + 1.5, 27.0, 4.0, 16.0)
+rl = resistor(res_x + 6.0, 30.0, 5.73, 10.0)
+resistor_implants(res_x, 27.0 - 2.08, res_x + 6.0 + 5.73, 43.0 + 2.08)
 
 # gate: C_c's top plate to M_cs's gate strap through an island of met3 clear of the bottom plate
 gate_cs = mcs["gate"]
@@ -225,10 +225,10 @@ bx = mrcasc["x0"] + 0.41
 via1(bx, gate_rep[1], bx + 0.4, gate_rep[3])
 rect(M2, bx, gate_rep[1], bx + 0.4, mrcasc["middle"] + 0.2)
 rect(M2, bx, mrcasc["middle"] - 0.2, res_x + 2.5, mrcasc["middle"] + 0.2)
-rect(M2, res_x + 1.6, 26.0, res_x + 2.4, 33.8)
+rect(M2, res_x + 1.6, 26.0, res_x + 2.4, 30.8)
 via1(res_x + 1.6, 26.0, res_x + 2.4, 26.6)
-rect(M2, res_x, 33.3, res_x + 2.4, 33.8)
-via1(res_x, 33.3, res_x + 1.0, 33.8)
+rect(M2, res_x, 30.3, res_x + 2.4, 30.8)
+via1(res_x, 30.3, res_x + 1.0, 30.8)
 
 # i_gain: both cascode gates on one met1 strap, xrcasc's upper head, the decoupling MIM
 gate_casc = mcasc["gate"]
@@ -238,7 +238,8 @@ ix = mrcasc["x1"] - 0.4
 via1(ix, gate_casc[1], ix + 0.4, gate_casc[3])
 rect(M2, ix, gate_casc[1], ix + 0.4, 44.2)
 rect(M2, 67.6, 43.8, res_x + 2.5, 44.2)
-via1(res_x + 1.5, 43.8, res_x + 2.5, 44.2)
+rect(M2, res_x + 1.6, 43.4, res_x + 2.4, 44.2)
+via1(res_x + 1.6, 43.4, res_x + 2.4, 44.0)
 dec_x, dec_y = 50.0, 34.0
 mim(dec_x, dec_y, 16.0)
 rect(M4, dec_x + 15.0, 43.8, 68.6, 44.6)
@@ -253,14 +254,14 @@ via1(dec_x, rail_y, dec_x + 1.0, rail_y + 0.5)
 # drn: cascode drains to R_L's lower head in met3
 dx = mcasc["x1"] - 1.2
 via2(dx, mcasc["middle"] - 0.2, dx + 0.8, mcasc["middle"] + 0.2)
-rect(M3, dx, mcasc["middle"] - 0.2, res_x + 5.0, mcasc["middle"] + 0.2)
-rect(M3, res_x + 4.0, mcasc["middle"] - 0.2, res_x + 5.0, 29.0)
-via2(res_x + 4.0, 28.6, res_x + 5.0, 29.0)
-via1(res_x + 4.0, 28.6, res_x + 5.0, 29.0)
+rect(M3, dx, mcasc["middle"] - 0.2, res_x + 8.0, mcasc["middle"] + 0.2)
+rect(M3, res_x + 7.0, mcasc["middle"] - 0.2, res_x + 8.0, 29.0)
+via2(res_x + 7.0, 28.6, res_x + 8.0, 29.0)
+via1(res_x + 7.0, 28.6, res_x + 8.0, 29.0)
 label(M2, "drn", mcasc["x0"] + 1.0, mcasc["middle"])
 
 # vdd at R_L's upper head
-label(M1, "vdd", res_x + 5.0, 41.0)
+label(M1, "vdd", res_x + 8.0, 41.0)
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gain.gds"
 library = gdstk.Library()

@@ -3,7 +3,7 @@
 * COUPLING
 * The bottom plate goes to src, the low-impedance side, where its 33 fF to substrate (extracted) costs
 * less than on gate.
-xcc gate src sky130_fd_pr__cap_mim_m3_1 w=45 l=45    ; 4 pF against about 0.5 pF at the gate with Miller, passes 0.88 at tt
+xcc gate src sky130_fd_pr__cap_mim_m3_1 w=45 l=45    ; 4 pF against about 0.5 pF at the gate with Miller, passes 0.89 at tt
 xrg bias_cs gate vss sky130_fd_pr__res_high_po w=1 l=2.2    ; 1.1 kOhm, 4.4 ns with C_c, so the benches settle in 20 ns
 
 * REPLICA BIAS

@@ -21,14 +21,18 @@ xstsense startup nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 xstinject pbias startup vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, for about 17 pF of gate on pbias (estimate)
 
 * CONSTANT-OVERDRIVE TAIL BRANCH
-* xmx runs in weak inversion, so its gate voltage falls with temperature faster than the threshold does.
-* The divider scales it by 1.83, which puts the replica gate at its threshold plus a nearly constant
+* xmx runs near weak inversion, so its gate voltage falls with temperature faster than the threshold does.
+* The divider scales it by 1.8, which puts the replica gate at its threshold plus a nearly constant
 * overdrive. A constant-gm tail would let the pair overdrive swing from 0.12 V cold to 0.25 V hot.
+* xmx's current comes from the beta multiplier and rises as the resistors fall, which alone lifts Vov0
+* by 27 mV from high to low resistors at ss, 85 C. xpinj feeds a constant-gm current into xtap, and its
+* drop across xrtop grows as the resistors fall, so it takes back part of that rise and leaves 17 mV.
 xpx xdrain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ one unit, 12.5 uA
-xmx xdrain xtap vss vss sky130_fd_pr__nfet_01v8 w=224 l=1.2 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7 $ 0.05 uA/um, gm/ID 23; width and length set with the divider for the flattest Vov0 over the five corners
-xrtop xdrain xtap vss sky130_fd_pr__res_high_po w=0.7 l=500 $ 0.83 of xrbottom; 0.7 um wide to hold the ratio to 0.15%
-xrbottom xtap vss vss sky130_fd_pr__res_high_po w=0.7 l=600 $ about 1.8 uA, small against xmx
-xmr pcore xdrain vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=4 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ long for matching (0.7 mV), which also flattened Vov0; width sets i_core at tt through the 1:6 mirror
+xmx xdrain xtap vss vss sky130_fd_pr__nfet_01v8 w=80 l=2.4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 0.13 uA/um; a sixth of the old W/L (224/1.2) offsets the falling temperature slope that xpinj adds, and 192 um2 holds i_core's spread to 1.0%
+xrtop xdrain xtap vss sky130_fd_pr__res_high_po w=0.7 l=476 $ 0.79 of xrbottom, set with xpinj and xmx for the flattest Vov0 over the five corners and the seven crossings; 0.7 um wide to hold the ratio to 0.15%
+xrbottom xtap vss vss sky130_fd_pr__res_high_po w=0.7 l=600 $ about 2 uA, small against xmx
+xpinj xtap pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=8 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.48 uA, 0.11 V across xrtop at tt; more makes Vov0 fall at ff_hot, and 1.2/4 with xmx at 40/1.2 spread i_core by 1.8%
+xmr pcore xdrain vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36 $ long for matching (0.7 mV), which also flattened Vov0; width puts ff_hot 5 mV above the 0.165 V floor
 xpc pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ 0.14 uA/um, gm/ID 15, so pcore leaves xmr 50 mV of saturation margin at ss_cold
 
 * SUPPLY-TRACKING BRANCH

@@ -2,8 +2,9 @@
 
 * COUPLING
 * c1 is the met3 bottom plate, so its substrate capacitance sits on gb and not on the gain stage's drain.
-xcb drn gb sky130_fd_pr__cap_mim_m3_1 w=22 l=22    ; 0.97 pF, loses under 2% against 18 fF at gb
-xrb gb bias vss sky130_fd_pr__res_high_po w=0.69 l=20    ; 10 kOhm, corner at 16 MHz
+xcb drn gb sky130_fd_pr__cap_mim_m3_1 w=22 l=22    ; 0.97 pF, loses 2.4% against gb at ss_hot; 0.65 to 1.35 pF at 4 ns give the same output within 0.3%
+* R_b hangs on drn through C_b at 2.4 GHz, so its conductance costs the gain stage about 2% of gain at 4.1 kOhm against 10 kOhm.
+xrb gb bias vss sky130_fd_pr__res_high_po w=0.69 l=7.6    ; 4.1 kOhm, 4.0 ns with C_b for a short settling
 
 * REPLICA
 xrtop vdd bias vss sky130_fd_pr__res_high_po w=0.69 l=5.3    ; 3 kOhm, gate line 0.15 V under vdd
@@ -17,7 +18,7 @@ xcs i_buf vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    ; 0.5 pF, under 2 ns with 
 
 * FOLLOWER AND SINK
 * The follower sits in its own p-well over deep n-well with the body on out. The well junction (about 25 fF on out) is not modelled here and goes into the top level's wire loads.
-xmf vdd gb out out sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54    ; 1 mA at 17 uA/um, gm/ID 10 (nfet L 0.25 table); passes 0.906 of drn at ff_hot, against 0.873 at 50/0.18
-xms out i_buf vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.4    ; 1 mA, gm/ID 6 and gm*ro 47 (L 0.5 table)
+xmf vdd gb out out sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54    ; 1.1 mA at 18 uA/um, gm/ID 10 (nfet L 0.25 table); 50/0.18 gives the same output at ss_hot and 6% less at ff_hot
+xms out i_buf vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96    ; 1.1 mA, gm/ID 6 and gm*ro 47 (L 0.5 table); 0.1 mA more for the follower's gm
 
 .ends buffer

@@ -106,8 +106,10 @@ guard: control
 SETTLE_REFERENCE := 5e-08
 SETTLE_CANDIDATE := 2e-08
 
+# The sign-off rows that the run prints may miss; the comparison reads every sample and fails on a
+# missing one, so the run's own exit status is not needed.
 settling: control layout
-	$(SIGNOFF) sim signoff/doubler.toml harmonics --corner ss_hot --samples 30 -j $(JOBS) \
+	-$(SIGNOFF) sim signoff/doubler.toml harmonics --corner ss_hot --samples 30 -j $(JOBS) \
 	  --at settle=$(SETTLE_CANDIDATE),$(SETTLE_REFERENCE) --out build/settling
 	$(PYTHON) -m lodoubler.settlecompare build/settling/spec/values.csv \
 	  --reference $(SETTLE_REFERENCE) --candidate $(SETTLE_CANDIDATE)

@@ -195,7 +195,7 @@ via1(mrep["x1"] - 0.6, mid_bar, mrep["x1"] - 0.1, mid_bar + 0.5)
 # RESISTORS
 # xrg and xrcasc share their lower row of heads, R_L stands beside them.
 res_x = mrep["x1"] + 2.3
-rg = resistor(res_x, 27.0, 1.0, 2.2)
+rg = resistor(res_x, 27.0, 1.0, 0.6)
 rcasc = resistor(res_x + 1.5, 27.0, 4.0, 16.0)
 rl = resistor(res_x + 6.0, 30.0, 5.73, 10.0)
 resistor_implants(res_x, 27.0 - 2.08, res_x + 6.0 + 5.73, 43.0 + 2.08)
@@ -225,10 +225,10 @@ bx = mrcasc["x0"] + 0.41
 via1(bx, gate_rep[1], bx + 0.4, gate_rep[3])
 rect(M2, bx, gate_rep[1], bx + 0.4, mrcasc["middle"] + 0.2)
 rect(M2, bx, mrcasc["middle"] - 0.2, res_x + 2.5, mrcasc["middle"] + 0.2)
-rect(M2, res_x + 1.6, 26.0, res_x + 2.4, 30.8)
+rect(M2, res_x + 1.6, 26.0, res_x + 2.4, 29.3)
 via1(res_x + 1.6, 26.0, res_x + 2.4, 26.6)
-rect(M2, res_x, 30.3, res_x + 2.4, 30.8)
-via1(res_x, 30.3, res_x + 1.0, 30.8)
+rect(M2, res_x, 28.8, res_x + 2.4, 29.3)
+via1(res_x, 28.8, res_x + 1.0, 29.3)
 
 # i_gain: both cascode gates on one met1 strap, xrcasc's upper head, the decoupling MIM
 gate_casc = mcasc["gate"]

@@ -20,9 +20,92 @@ Simulator and benches
   data. The noise analysis now runs first.
 - **30 ns of settling left a drift in the harmonics window.** C_b of 0.97 pF with R_b of 10 kOhm is
   9.7 ns, so the output still drifted after 30 ns. In the harmonics bench at tt without mismatch, the
-  drift alone read as a fundamental 55 dB under h2, against 66 dB with the record run on to 66.7 ns. The transient benches now settle for 50 ns.
+  drift alone read as a fundamental 55 dB under h2, against 66 dB with the record run on to 66.7 ns. The transient benches then settled for 50 ns (see below for the 20 ns of this revision).
 - **A figure of an earlier AC run was not found.** ``meas`` results stay in their own plot; the later
   formula names it as ``ac1.gain_100m``.
+- **Run time followed the simulated time, and 49 of the harmonics bench's 56.7 ns were settling.**
+  The whole circuit's rows ran 155 harmonics transients, so we shortened the coupling time constants
+  and the settling instead of saving fewer points. R_b went from 10 to 4.1 kOhm (4.0 ns with C_b)
+  and R_g from 2.1 kOhm to 0.57 kOhm. The harmonics, band, noise and core_h2 benches now settle for
+  20 ns before their 8 periods.
+- **The gate's coupling network took 12.5 ns, not R_g*C_c.** With R_g already at 1.2 kOhm, a scratch
+  transient at ss_hot (schematic, the stage of that revision) showed the gate relaxing from the 7.6 mV
+  step that src's rectified shift puts through C_c with a 12.5 ns time constant, and an AC run showed
+  0.35 of src's signal on bias_cs. R_g ends on the replica's gate, whose 1/gm is in series with it.
+  The replica of a quarter of M_cs lowered that impedance, and R_g went to 0.57 kOhm, most of it
+  the resistor's heads. At 1.1 kOhm the 20 ns runs read h4 0.3 to 1.6 dB off the 50 ns runs on the
+  30 ss_hot samples (``make settling``), and at 0.57 kOhm within 0.23 dB. The shorter R_g cost
+  0.13 dB of h2 at ss_hot (54.2 to 53.4 mV, ``signoff sim signoff/doubler.toml harmonics``), because
+  more of the gate's signal reaches bias_cs and the cascode's gate line.
+- **A baseline still settling leaks into the tones.** ``lodoubler.spectrum`` now fits an offset, a
+  ramp and a parabola (Legendre terms over the window) together with the tones up to k = 8 by least
+  squares, in place of projecting onto each tone. On a tone with a 20 mV drift decaying with 12 ns,
+  a plain projection reads h1 2% off, and the fit within 0.2% (``tests/test_spectrum.py``).
+
+The settling was checked once against the 50 ns of the earlier benches on the same circuit, on the
+30 mismatch samples at ss_hot (``make settling``: the harmonics bench at settle = 20 and 50 ns, then
+``lodoubler.settlecompare`` on the run's values, core and gain stage extracted). Worst difference
+over the samples, the 20 ns run against the 50 ns run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - worst difference
+     - sample
+   * - h2 at the output
+     - 0.1 dB
+     - 0.010 dB (every sample 0.005 to 0.010 dB high)
+     - 15
+   * - fundamental rejection
+     - 0.5 dB
+     - 0.27 dB
+     - 2
+   * - h4 rejection
+     - 0.5 dB
+     - 0.23 dB
+     - 16
+   * - h3 rejection
+     - 0.5 dB
+     - 6.6 dB, **missed**
+     - 2
+
+The h3 rejection misses the comparison's bound. h3 lies 65 to 102 dB under h2 on these samples,
+0.4 to 30 uV at the output, which is the order of the transient's own tolerance (ngspice's vntol is
+1 uV). The differences grow with the rejection: the 17 samples whose h3 lies less than 80 dB under
+h2 agree within 0.36 dB, and the misses are all on samples beyond 81 dB (sample 2: 95.1 dB at 20 ns
+against 101.7 dB at 50 ns). No run was made to show which of the two is nearer the true value.
+The h3_rejection row's bound is 25 dB, 40 dB under every figure here.
+
+Run time of one bench at ss_hot without mismatch, the revision before these changes (ea9c456)
+against this one, run side by side on one machine in one session, twice each (``signoff sim
+signoff/doubler.toml BENCH --corner ss_hot --samples 0 -j 1`` under ``time``, user plus system):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - before (s)
+     - now (s)
+     - ratio
+   * - harmonics (codes 4, 0 and 7)
+     - 71.2, 70.4
+     - 39.6, 37.7
+     - 0.56, 0.54
+   * - band (six frequencies)
+     - 126.9, 121.7
+     - 63.1, 63.2
+     - 0.50, 0.52
+
+- **The bias-output mismatch rows ran the 17 us start-up transient on every sample.** bias_match_core,
+  bias_match_gain and bias_match_buf need only the live operating point, so they now read it from the
+  gain_ac bench's operating point, whose 30 samples at tt the headroom rows run anyway. Over the same
+  30 samples the figures are the same to the digit as the startup bench's (1.029%, 0.350% and
+  0.750%, ``signoff sim signoff/doubler.toml gain_ac startup --corner tt --samples 30``), and 30
+  transients of about 9 s each leave CI.
+
+CI_RUN_TIME
 
 Core and gain stage
 -------------------
@@ -144,6 +227,44 @@ entries:
   from 11.96 to 11.49 at tt and from 9.09 to 8.72 at ss_hot (``signoff sim signoff/gain.toml
   gain_stage``, schematic and extracted). The drain runs about 21 um in met3 from the cascode to R_L.
 
+The entries below come from the work on the margin at the slow, hot end, each on the gain stage
+of its own step, with the core and the gain stage extracted unless an entry says schematic.
+
+- **The three-finger replica spread the stage's current by 4.9% (sigma over mean).** With the
+  gain_stage bench's ``id_cs_ua`` (a 0 V source in series with the block's vdd pin, where only R_L
+  hangs) over 30 samples at tt (``signoff sim signoff/gain.toml gain_stage --corner tt --samples
+  30``), the earlier stage gave 84 uA of sigma on 1718 uA. The stage's current follows the replica's
+  threshold against M_cs's through gm/ID, so the replica is now 13 fingers of M_cs and the cascode
+  replica 5 fingers of M_casc, a quarter of each. Other splits of M_cs and replica fingers gave
+  1.88% (60/15), 2.27% (56/14), 2.84% (48/12) and 2.57% (40/10), so the 30-sample figure scatters
+  by about 0.3%. The quarter-size replica carries i_gain of 395 uA at tt against 86 uA, about
+  0.3 mA of supply, which was taken back from M_cs (1.58 mA at tt against 1.72 mA).
+- **M_cs's gate is most of the load on src.** At ss_hot the gain stage puts 465 fF on src through
+  C_c, against 580 fF for the core with its wiring (a scratch AC run with 1 A into src, extracted).
+  A narrower M_cs loses gm but raises src's pole: with the replica at a fifth of M_cs, 75, 60, 50,
+  40 and 30 fingers gave 56.3, 60.4, 62.7, 64.1 and 63.9 mV at ss_hot on the schematic, and 60, 56
+  and 52 fingers 52.5, 53.5 and 54.5 mV extracted. Under 52 fingers the quarter-size replica's
+  spread passes 2.5%, so M_cs is 52 fingers (260 um).
+- **More gain current buys little gain at 2.4 GHz at ss_hot.** On the earlier stage, xmogain at
+  100 um instead of 60 um took the cascode's margin at ss_hot from 260 to 44 mV and the gain from
+  9.23 to 8.09, because the lift of the cascode gate follows i_gain too. On this stage, 12% more of
+  the supply-tracking part gave +0.08 dB at ss_hot and cost 1 dB at ff_hot (schematic). M_cs sits
+  in moderate inversion, so its gm grows more slowly than its current, and the drop across R_L
+  takes the headroom.
+- **Neither the cascode's width nor R_L's length helped.** Schematic gain_ac at ss_hot: a cascode of
+  14 fingers gave 9.41 and 28 fingers 9.78, and R_L 10% shorter 9.64, against 9.89. C_c of 3 pF with
+  R_g of 1.33 kOhm lost 0.1 dB against 4 pF, and a 1 pF decoupling of the cascode gate gained
+  0.05 dB and was not taken. The narrower M_cs and a higher lift (xrcasc of 1.4 kOhm, 0.55 V at
+  tt) together gave +0.18 dB at ss_hot (53.8 to 54.9 mV).
+- **i_gain no longer takes a part from pcore.** Its part that falls when hot now comes from a copy of
+  the tail branch's law built apart from it (xpxgain to xpcgain), so the tail branch can be tuned
+  without moving the gain stage.
+- **The tap rail failed licon.7** at the 52-finger row's length (contacts 0.06 um from the tap's
+  end). The contact row now starts 0.12 um in.
+- **The R_L fault still fails.** With R_L drawn 4.73 um wide on a patched copy (``make layout``,
+  then ``signoff sim signoff/doubler.toml gain_ac`` at the five corners, extracted),
+  cascode_headroom is -26.8 mV at ff_hot and gain_stage_2g4 is 7.89 there.
+
 Bias
 ----
 
@@ -225,6 +346,20 @@ Bias
   three-finger replica. A longer or larger replica is the next step for this margin, and it needs the
   gain stage redrawn.
 
+- **Vov0 rose 27 mV from high to low resistors at ss, 85 C.** The constant-overdrive branch sets
+  xdrain at 1.8 times Vgs of xmx, and xmx's current comes from the beta multiplier, which goes as
+  1/R^2, so xtap moved by about 29 mV between the resistor corners. xpinj now feeds a constant-gm
+  current into xtap, and its drop across xrtop grows as the resistors fall, so it takes back part of
+  that rise. Its own temperature slope is offset by xmx at 80/2.4 um (a sixth of the W/L of
+  224/1.2), and the divider went to 0.79. Cancelling the resistor term fully took Vov0 at the hot
+  corners to 0.05 to 0.1 V, and short of that it uncovers the process spread that the low
+  resistors used to hide at ff: at the same resistors and temperature Vov0 is 15 to 22 mV lower at
+  ff than at ss. Over about 40 sizings (a scratch DC deck of the pair_dc bench at the five corners
+  and the seven crossings, schematic), ss_lowrc_hot stayed at least 18 mV above ff_hot. The chosen
+  point keeps 17 mV of the 27 mV at ss, 85 C, and Vov0 at the five corners is 0.168 to 0.173 V
+  (``signoff sim signoff/doubler.toml pair_dc``, extracted core), with tt, the lowest, 3 mV above
+  the 0.165 V floor.
+
 Buffer
 ------
 
@@ -238,6 +373,85 @@ Buffer
 - **The follower passed only 0.873 of drn at 2.4 GHz at ff_hot** at 50 um and L = 0.18 um (an AC
   scratch run at the five corners, schematic). At L = 0.25 um and 60 um it passes 0.906, and h2 at ff_hot went from 43.2 to 46.1 mV on the schematic of
   that revision. A follower of 40 or 50 um changed h2 at ss_hot by under 1%.
+
+- **R_b costs gain at 4 ns.** At 2.4 GHz C_b is nearly a short, so R_b hangs on drn beside R_L, and
+  at a fixed R_b*C_b only a smaller C_b lowers its conductance, which then loses coupling into gb.
+  Sweeping C_b from 0.39 to 1.8 pF with R_b set for 4 ns (a scratch AC deck at ss_hot, out over the
+  gain stage's gate) gave a flat optimum at 0.8 to 1.0 pF, 2.0% under the 10 kOhm design. C_b stays
+  at 0.97 pF with R_b at 4.1 kOhm.
+- **The follower is limited by out's load, not by its current.** A fit of its transfer at ss_hot
+  gives 181 fF and 0.36 mS on out, of which 135 fF are the 100 fF load and the stated wire and well
+  loads. It would need about 1.7 times its gm to pass 0.95. A sink of 44 um (1.1 mA) gained 0.3%,
+  and a follower of 80 or 120 um stayed within 1%, because its gate loads gb and drn more, so the
+  follower stays at 60/0.25 um with 1 mA.
+
+Margin at the slow, hot end
+---------------------------
+
+We aimed at 60 mV of h2 at every corner with the core and the gain stage extracted, 55 mV with
+1.25 GHz input and 55 mV on the worst of 30 samples, to leave room for drawing the buffer, the bias
+and the macro. This revision reaches 53.4 mV at ss_hot, 50.9 mV there at 1.25 GHz and 51.6 mV on its
+worst sample (``signoff run signoff/doubler.toml``), so those three rows stand in
+``signoff/pending``. The rest of the margin is met: the fundamental rejection's worst sample is
+25.6 dB (at least 25), and the headroom rows hold on every sample.
+
+The model bench's fit of the same run shows where h2 goes at ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - tt
+     - ss_hot
+   * - src at 2.4 GHz over its DC level (source pole)
+     - 0.721
+     - 0.638
+   * - C_c into the gate
+     - 0.890
+     - 0.909
+   * - gain stage, gate to drn (gm, drain pole)
+     - 12.05 (24.5 mS, 4.7 GHz)
+     - 8.94 (16.7 mS, 3.8 GHz)
+   * - follower, drn to out
+     - 0.894
+     - 0.873
+   * - h2 at the output
+     - 74.6 mV
+     - 53.4 mV
+
+- **The source pole is the largest loss, 3.9 dB at ss_hot.** src carries 1.05 pF there (a scratch AC
+  run with 1 A into src, extracted): 477 fF of the pair's Cgs (an operating point of the schematic),
+  465 fF of the gain stage's input through C_c, and about 100 fF of wiring, C_c's plate and the tail.
+  Against it stand 16.8 mS of the pair's gm and gmb at 1.34 mA of tail. The pair's gm per Cgs is set
+  by its length and Vov0. L stays at 0.5 um for the rejection, whose worst sample is 25.6 dB against
+  the 25 dB of its margin row, and Vov0 already sits near its 0.165 V floor. More tail current at the
+  same Vov0 needs a wider pair, and 20% more of both would raise the pole by about 8%, for about
+  0.3 dB and 0.4 mA at tt (estimate), which the 6 mA at tt does not leave on the worst sample
+  (5.46 mA now).
+- **The gain stage gives about (gm/ID) times the drop across R_L.** At 1.62 V the drop is held by the
+  headroom of the corners that share its bias law, more current lowers gm/ID, and a wider M_cs loads
+  src (the gain stage entries above). The follower is held by the load on out (the buffer entries).
+
+Three attempts were made at the 60 mV, each recorded with its runs above or here:
+
+1. **The gain stage:** replica, M_cs's width, the lift, the current, the cascode, R_L and C_c. Kept,
+   +0.18 dB at ss_hot (53.8 to 54.9 mV with the earlier buffer and tail law).
+2. **The buffer and the tail law:** the follower's size and current gained under 1%, R_b at 4 ns
+   costs 2%, and Vov0 at ss_hot could not fall without taking ff_hot under its floor (52.8 mV at
+   ss_hot with the earlier gain stage). The tail law was kept for the crossings.
+3. **The gain stage's bias law reshaped** (scratch bias and gain netlists, harmonics and gain_ac at
+   the five corners and the crossings). A new part, (V(xdrain) - Vgs)/R from an nfet and a
+   res_high_po, which grows far less with the supply than (vdd - Vsg)/R, replaced part of the
+   supply-tracking current, with R_L 12% longer: 61.5 mV at ss_hot against 61.1 mV on the schematic
+   (+0.05 dB), with the cascode's margin down to 107 mV at ss_cold and 66 mV at ss_cold_1v98. With
+   11% more gain current at ss_hot and R_L as drawn, h2 at ss_hot fell from 54.0 to 53.6 mV
+   (extracted) while the cascode's margin went from 279 to 127 mV. Eight and nine constant-gm units
+   in place of seven gave +0.11 and +0.14 dB at ss_hot and cost 0.27 and 0.93 dB at ff_hot
+   (extracted). None was kept.
+
+So 60 mV at ss_hot needs more than the chain's levers give within the supply. What is left changes
+the architecture, for example the pair's body on its source in an isolated p-well (about +0.2 dB
+net, review D2) or a gain stage whose gate does not load src. Neither was tried in this revision.
 
 Error model
 -----------
@@ -320,58 +534,58 @@ extracted):
      - offset (mV)
      - beta (%)
    * - tt
-     - 0.199
-     - 0.263
-     - 74.25
-     - 73.70
-     - 0.06
+     - 0.188
+     - 0.258
+     - 75.36
+     - 74.62
+     - 0.09
+     - 0.146
+     - 0.96
+     - 2.93
+     - 1.72
+   * - ss_cold
+     - 0.208
+     - 0.300
+     - 76.96
+     - 76.36
+     - 0.07
      - 0.133
      - 0.87
-     - 2.85
+     - 2.98
      - 1.56
-   * - ss_cold
-     - 0.218
-     - 0.313
-     - 75.42
-     - 75.02
-     - 0.05
-     - 0.122
-     - 0.80
-     - 2.89
-     - 1.43
    * - ss_hot
-     - 0.175
-     - 0.247
-     - 54.04
-     - 53.62
-     - 0.07
-     - 0.127
-     - 0.84
-     - 2.36
-     - 1.50
+     - 0.174
+     - 0.246
+     - 53.86
+     - 53.38
+     - 0.08
+     - 0.136
+     - 0.90
+     - 2.48
+     - 1.60
    * - ff_cold
-     - 0.227
-     - 0.294
-     - 88.58
-     - 88.22
-     - 0.04
-     - 0.129
-     - 0.85
-     - 3.21
-     - 1.52
+     - 0.207
+     - 0.279
+     - 94.09
+     - 93.45
+     - 0.06
+     - 0.146
+     - 0.96
+     - 3.27
+     - 1.72
    * - ff_hot
-     - 0.189
-     - 0.248
-     - 64.62
-     - 63.72
-     - 0.12
-     - 0.133
-     - 0.88
-     - 2.71
-     - 1.57
+     - 0.173
+     - 0.241
+     - 68.60
+     - 67.72
+     - 0.11
+     - 0.152
+     - 1.00
+     - 2.77
+     - 1.79
 
 The last four columns are the imbalance limits, each error alone. The input must be balanced to
-about 0.12 dB and 0.8 degrees for 22 dB of rejection, so the LO source, not the pair, sets the
+about 0.13 dB and 0.87 degrees for 22 dB of rejection, so the LO source, not the pair, sets the
 rejection once the LO line is unbalanced. Each corner's run takes 30 to 40 s on one core.
 
 - **The first term of the series was 0.5 to 0.8 dB low.** The bench prints h2 from
@@ -382,18 +596,20 @@ rejection once the LO line is unbalanced. Each corner's run takes 30 to 40 s on 
   ff_hot). The pair's conductance falls near the LO peaks, where both overdrives drop towards
   sqrt(Vov0^2 - A^2), so the source pole sits lower over the cycle than the small-signal Z(f)
   shows. Solving src's node with the pair's own current law took the errors to 0.04 to 0.12 dB.
-- **The fitted Vov0 lies above the threshold-referenced value.** pair_dc reads 0.171 to 0.185 V as
-  Vgs - Vth (README run), and the fit gives 0.175 to 0.227 V. The real device's curve is flatter
+- **The fitted Vov0 lies above the threshold-referenced value.** pair_dc reads 0.168 to 0.173 V as
+  Vgs - Vth (README run), and the fit gives 0.173 to 0.208 V. The real device's curve is flatter
   than the square law's, so a fit of the curve over the LO's span must be used, not Vgs - Vth.
 - **With the cascode near its knee the model reads high.** On a copy with R_L drawn 4.73 um wide
-  (the planted fault ``gain_load_width``, model and gain_ac benches at the five corners) the error
+  (the planted fault ``gain_load_width``, model and gain_ac benches at the five corners, on the
+  gain stage of the previous revision) the error
   grows to 0.56 dB at ss_cold and 0.43 dB at ss_hot, because the chain is linear and the stage
   compresses once the cascode leaves its headroom.
 - **A run of the faults check alone timed out.** ``signoff run signoff/doubler.toml --only faults``
   reran every row on a clean copy on one core and stopped after 60 minutes. With ``--only
   spec,faults -j 3`` the rows took 28 minutes and the faults 40 s. In the whole run on eight cores
-  the rows take 13 minutes and the three faults 36 s, and every fault is caught
-  (``gain_load_width`` by cascode_headroom at -46 mV at ff_hot).
+  the rows took 13 minutes and the three faults 36 s with 50 ns of settling, and 389 s and 25 s
+  with the 20 ns of this revision. Every fault is caught (``gain_load_width`` by cascode_headroom at
+  -27 mV at ff_hot in this revision).
 
 Control logic
 -------------

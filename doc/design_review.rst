@@ -166,6 +166,76 @@ another configuration is named.
      - rows ``trim_ends_linear_range`` (sqrt(2)*Vov0 at least 0.21 V) and ``trim_ends_h2`` (at
        least 50 mV), at codes 0 and 7 at every corner
 
+Findings of the review of the built specification
+-------------------------------------------------
+
+The built design (core and gain stage extracted, three configurations SIGNOFF PASS) was reviewed
+from its own clean-clone run, three extra harmonics runs (LO 1 dB low and high, 1.242 GHz input) and
+a reading of the plan for the next steps against the netlists and the kit's files. D3, D4 and D6
+concern blocks that are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - h2 at ss_hot held with 0.6 dB over 50 mV, 0.05 dB on the worst of 30 samples, about 0.2 dB at
+       the band's top, and 45.9 mV at the crossing ss_lowrc_hot.
+     - the main figure fails on a slow, hot part
+     - A gain stage with a quarter-size replica and a narrower M_cs, a higher cascode lift, and a
+       tail law that cancels part of the resistor term. The margin rows are not met: h2 at ss_hot
+       is 53.4 mV, and the analysis with three attempts (design notes, "Margin at the slow, hot
+       end") shows the chain at its optimum within the 6 mA supply.
+     - rows ``h2_output_margin`` (60 mV), ``h2_band_top`` (55 mV at 1.25 GHz),
+       ``h2_output_mismatch_margin`` (55 mV, 30 samples) and ``fundamental_rejection_margin``
+       (25 dB, 30 samples) at every corner; the first three stand in ``signoff/pending`` with their
+       best figures. ``make crossings`` (``doc/crossings.rst``), ss_lowrc_hot in ``signoff/pending``.
+   * - D2
+     - Above the source pole the pair's body on its source gives about 0.2 dB and costs about 1 dB
+       of rejection, and Magic would overstate the gain.
+     - a lever that costs rejection
+     - Not taken. The pair's body stays on vss.
+     - none needed while the lever is not taken; no AC run with the p-well's junction was made
+   * - D3
+     - Drawing the follower's isolated p-well drops its junction from the simulation.
+     - about 0.07 dB of h2 overstated
+     - To be done with the buffer's layout.
+     - not built yet, listed in ``signoff/pending`` under ``layout-buffer``
+   * - D4
+     - Macro LVS refuses the ideal wire loads, and nothing sees the macro's LO routing.
+     - h2 overstated; a rejection loss no row sees
+     - To be done with the macro.
+     - not built yet, listed in ``signoff/pending`` under ``layout-macro``
+   * - D5
+     - The headroom rows were nominal only, and the three-finger replica spread the stage's current
+       by about 4% (4.9% measured), leaving about 30 mV of cascode margin on the worst sample at
+       ff_hot (estimate).
+     - the cascode can enter triode on a sample
+     - A replica of 13 fingers of M_cs (a quarter), with its current counted in the supply, and an
+       i_gain without any part from the tail branch.
+     - rows ``common_source_headroom_mismatch`` and ``cascode_headroom_mismatch`` (30 samples at
+       every corner, at least 50 mV), ``gain_current_match`` (sigma over mean of M_cs's current
+       over 30 samples at tt, at most 2.5%), ``supply_current_mismatch``
+   * - D6
+     - The routed control block is not the netlist that is simulated.
+     - macro LVS; the simulations miss what is built
+     - To be done with the macro.
+     - not built yet, listed in ``signoff/pending`` under ``layout-macro``
+   * - D7
+     - At 20 ns of settling the gate still carried about 1 mV of src's rectified step, which biases
+       h2 and moves the worst sample's rejection.
+     - CI time cannot halve by cutting the settling alone
+     - R_b of 4.1 kOhm and R_g of 0.57 kOhm (with the replica's 1/gm, about 4 ns each), 20 ns of
+       settling, and a harmonic fit with an offset, a ramp and a parabola.
+     - ``tests/test_spectrum.py`` (a tone on a 12 ns exponential drift, either sign); ``make
+       settling`` (30 samples at ss_hot, 20 against 50 ns, recorded in the design notes, h3 outside
+       its 0.5 dB bound); the run-time ratios in the design notes
+
 Changes after the reviews
 -------------------------
 
@@ -175,8 +245,12 @@ The design departs from the plan in these places. They have had no review of the
   drains. The source node sits only 0.18 to 0.29 V above ground, and a series switch would take
   20 to 30 mV of it.
 - The pair is 0.5 um long (50 um2 a side), see R4.
-- The gain stage runs at 1.7 mA with M_cs at 300/0.18 um, R_L = 640 Ohm, a cascode of 50 um and
-  C_c of 4 pF. Its reference current has three parts: constant gm, a part of the tail branch, and
+- The gain stage runs at 1.58 mA with M_cs at 260/0.18 um, a replica of a quarter of M_cs,
+  R_L = 640 Ohm, a cascode of 50 um and C_c of 4 pF with R_g of 0.57 kOhm. Its reference current
+  has three parts: constant gm, a copy of the tail branch's law built apart from it, and
   (vdd - Vsg)/R in the same resistor as R_L, which holds the drop across R_L over the resistor
   corners (``make crossings``, doc/crossings.rst).
-- The follower is an nfet_01v8 of 60/0.25 um in an isolated p-well with C_b of 0.97 pF.
+- The tail branch feeds a constant-gm current into its divider's tap (xpinj), which cancels part of
+  Vov0's rise at low resistors.
+- The follower is an nfet_01v8 of 60/0.25 um in an isolated p-well with C_b of 0.97 pF and R_b of
+  4.1 kOhm.

@@ -101,9 +101,9 @@ signoff/doubler.toml BENCH --corner ss_hot --samples 0 -j 1`` under ``time``, us
 - **The bias-output mismatch rows ran the 17 us start-up transient on every sample.** bias_match_core,
   bias_match_gain and bias_match_buf need only the live operating point, so they now read it from the
   gain_ac bench's operating point, whose 30 samples at tt the headroom rows run anyway. Over the same
-  30 samples the figures are the same to the digit as the startup bench's (1.029%, 0.350% and
-  0.750%, ``signoff sim signoff/doubler.toml gain_ac startup --corner tt --samples 30``), and 30
-  transients of about 9 s each leave CI.
+  30 samples the figures are the same to four digits as the startup bench's in the whole run
+  (1.029%, 0.350% and 0.750%, ``signoff sim signoff/doubler.toml gain_ac --corner tt --samples
+  30``), and 30 transients of about 9 s each leave CI.
 
 CI_RUN_TIME
 

@@ -12,8 +12,7 @@ cload out 0 100f
 * BIAS
 * The bias block's schematic feeds both stages, so their currents follow each corner as in the
 * whole circuit. The tail output is parked on a diode of the tail reference's size.
-xbias bias_en i_core i_gain_out i_buf vdd 0 bias
-vgain_bias i_gain_out i_gain 0
+xbias bias_en i_core i_gain i_buf vdd 0 bias
 rbias_en vdd bias_en 1k
 xcore_load i_core i_core 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 .nodeset v(xbias.pbias)=0.58 v(xbias.nbias)=0.83 v(xbias.xdrain)=0.93 v(xbias.pcore)=0.71
@@ -23,13 +22,12 @@ vsrc source 0 dc {0.25 + 0} ac 1
 rsrc source src 50
 
 .control
-save v(drn) v(src) v(xdut.gate) v(xdut.mid) vgain_supply#branch vgain_bias#branch
+save v(drn) v(src) v(xdut.gate) v(xdut.mid) vgain_supply#branch
 op
 let drn_v = v(drn)
 let mid_v = v(xdut.mid)
 let id_cs_ua = i(vgain_supply) * 1e6
-let i_gain_ua = i(vgain_bias) * 1e6
-print drn_v mid_v id_cs_ua i_gain_ua
+print drn_v mid_v id_cs_ua
 ac lin 25 1e8 2.5e9
 let gain = vm(drn) / vm(xdut.gate)
 let gain_src = vm(drn) / vm(src)

@@ -105,7 +105,10 @@ signoff/doubler.toml BENCH --corner ss_hot --samples 0 -j 1`` under ``time``, us
   (1.029%, 0.350% and 0.750%, ``signoff sim signoff/doubler.toml gain_ac --corner tt --samples
   30``), and 30 transients of about 9 s each leave CI.
 
-CI_RUN_TIME
+The whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, took 6 min 21 s and 45.0 CPU
+minutes (user plus system, under ``time``) on this revision, against 11 min 15 s and 82.6 CPU
+minutes for the revision before (ea9c456, with the locked files copied in so that its lock check
+could pass), run the same way in the same session: 0.56 of the time and 0.55 of the CPU time.
 
 Core and gain stage
 -------------------

@@ -145,9 +145,9 @@ another configuration is named.
        extraction or for C_c's met3 plate, which the MIM model leaves out.
      - h2_output and h2_flatness on the extracted layout
      - Follower at 60/0.25 um and the gain stage and bias changes above. The schematic gives at
-       least 61.0 mV at every corner (``signoff sim signoff/doubler.toml harmonics --schematic``),
-       the guard run 56.0 mV (``make guard``) and the extracted core and gain stage 53.6 mV
-       (``signoff run signoff/doubler.toml``), each worst at ss_hot.
+       least 60.4 mV at every corner (``signoff sim signoff/doubler.toml harmonics --schematic``),
+       the guard run 55.4 mV (``make guard``) and the extracted core and gain stage 53.4 mV
+       (``signoff run signoff/doubler.toml``), each worst at ss_hot, on this revision.
      - ``make guard`` (recorded in the README); rows ``h2_output`` and ``h2_flatness`` with core
        and gain extracted
    * - C4

@@ -19,7 +19,7 @@ rlon lo_n_source lo_n 50
 .control
 save v(out)
 
-* 20 ns for the coupling networks (near 4 ns each), then 8 whole input periods at each frequency
+* 20 ns of settling, as in the harmonics bench, then 8 whole input periods at each frequency
 foreach frequency 0.8e9 0.9e9 1.0e9 1.1e9 1.2e9 1.25e9
   alterparam flo = $frequency
   reset

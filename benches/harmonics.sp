@@ -20,8 +20,9 @@ rlon lo_n_source lo_n 50
 .control
 save v(out) i(vdd)
 
-* 20 ns for the coupling networks (R_g with C_c and R_b with C_b, near 4 ns each), then 8 whole
-* input periods; the spectrum's fit takes out what is left of their drift
+* 20 ns of settling, then 8 whole input periods. The output's DC still relaxes by a few mV in the
+* window (C_b's network, about 11 ns at ss_hot), which the spectrum's fit takes out; make settling
+* compares these runs with 50 ns of settling.
 let stop = settle + 8 / 1.2e9
 let begin = settle - 1e-9
 tran 2p $&stop $&begin 5p

@@ -57,8 +57,9 @@ xpcgain pgain pgain vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.
 xmocore i_core pcore vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ six xpc, 138 uA into the two-unit tail reference
 * The gain stage takes three parts: constant gm, the overdrive branch's current, which falls when hot,
 * and the supply-tracking part. The mix was set at the five corners and the seven crossings of the
-* ranges for at least 100 mV of margin at M_cs and at the cascode on every mismatch sample. Each part
-* is about 4.5 times the earlier one, because the gain stage's replica is now a quarter of M_cs.
+* ranges for at least 100 mV of margin at M_cs and at the cascode, over 30 mismatch samples at the five
+* corners and nominal at the crossings. Each part is about 4.5 times the earlier one, because the
+* gain stage's replica is now a quarter of M_cs.
 xmogain i_gain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=4 nf=14 ad=40.6 as=46.4 pd=284.06 ps=324.64 $ seven units of 40/4, 89 uA constant gm at tt
 xmogaincore i_gain pgain vdd vdd sky130_fd_pr__pfet_01v8 w=760 l=2 nf=38 ad=110.2 as=116 pd=771.02 ps=811.6 $ 9.5 xpcgain, 108 uA at tt, 67 uA at ss_hot
 xmogaintrack i_gain ptrack vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=4 nf=36 ad=104.4 as=110.2 pd=730.44 ps=771.02 $ 4.5 xptrack, 199 uA at tt

@@ -4,7 +4,7 @@
 * c1 is the met3 bottom plate, so its substrate capacitance sits on gb and not on the gain stage's drain.
 xcb drn gb sky130_fd_pr__cap_mim_m3_1 w=22 l=22    ; 0.97 pF, loses 2.4% against gb at ss_hot; 0.65 to 1.35 pF at 4 ns give the same output within 0.3%
 * R_b hangs on drn through C_b at 2.4 GHz, so its conductance costs the gain stage about 2% of gain at 4.1 kOhm against 10 kOhm.
-xrb gb bias vss sky130_fd_pr__res_high_po w=0.69 l=7.6    ; 4.1 kOhm, 4.0 ns with C_b for a short settling
+xrb gb bias vss sky130_fd_pr__res_high_po w=0.69 l=7.6    ; 4.1 kOhm, 4.0 ns with C_b; with the replica's bias node in series, gb relaxes with about 8 ns at tt and 11 ns at ss_hot
 
 * REPLICA
 xrtop vdd bias vss sky130_fd_pr__res_high_po w=0.69 l=5.3    ; 3 kOhm, gate line 0.15 V under vdd

@@ -4,7 +4,7 @@
 * The bottom plate goes to src, the low-impedance side, where its 33 fF to substrate (extracted) costs
 * less than on gate.
 xcc gate src sky130_fd_pr__cap_mim_m3_1 w=45 l=45    ; 4 pF against about 0.5 pF at the gate with Miller, passes 0.89 at tt
-xrg bias_cs gate vss sky130_fd_pr__res_high_po w=1 l=0.6    ; 0.57 kOhm, most of it the heads; with the replica's 1/gm in series, 4 ns with C_c
+xrg bias_cs gate vss sky130_fd_pr__res_high_po w=1 l=0.6    ; 0.57 kOhm, most of it the heads; with the replica's 1/gm in series the gate relaxes with 3.9 ns at tt, 5.0 ns at ss_hot
 
 * REPLICA BIAS
 * Wide-swing self-bias: the replica's gate is taken above its own cascode, so both bottom devices

@@ -33,10 +33,18 @@ Simulator and benches
   step that src's rectified shift puts through C_c with a 12.5 ns time constant, and an AC run showed
   0.35 of src's signal on bias_cs. R_g ends on the replica's gate, whose 1/gm is in series with it.
   The replica of a quarter of M_cs lowered that impedance, and R_g went to 0.57 kOhm, most of it
-  the resistor's heads. At 1.1 kOhm the 20 ns runs read h4 0.3 to 1.6 dB off the 50 ns runs on the
+  the resistor's heads. A scratch transient of the whole circuit on this revision (core and gain
+  stage extracted, the LO applied at 0 and the record run to 60 ns) shows the gate relaxing with
+  3.9 ns at tt and 5.0 ns at ss_hot. At 1.1 kOhm the 20 ns runs read h4 0.3 to 1.6 dB off the 50 ns runs on the
   30 ss_hot samples (``make settling``), and at 0.57 kOhm within 0.23 dB. The shorter R_g cost
-  0.13 dB of h2 at ss_hot (54.2 to 53.4 mV, ``signoff sim signoff/doubler.toml harmonics``), because
+  0.13 dB of h2 at ss_hot (54.2 to 53.4 mV, the nominal runs of ``make settling``), because
   more of the gate's signal reaches bias_cs and the cascode's gate line.
+- **The output still relaxes in the window.** R_b*C_b is 4.0 ns, but the buffer's bias node is in
+  series with R_b, and the same scratch transient shows gb and out relaxing with about 8 ns at tt
+  and 11 ns at ss_hot, after drn's own settling (60 mV off at 2 ns, 14 mV at 10 ns at ss_hot) has
+  gone through C_b. At 20 ns out is still 9.2 mV off its final DC at ss_hot and 6.2 mV at tt,
+  falling by about half over the window. The spectrum's baseline fit takes that out, and the comparison below measures what is left.
+  A shorter network was not found: a smaller R_b loads drn more (buffer entries below).
 - **A baseline still settling leaks into the tones.** ``lodoubler.spectrum`` now fits an offset, a
   ramp and a parabola (Legendre terms over the window) together with the tones up to k = 8 by least
   squares, in place of projecting onto each tone. On a tone with a 20 mV drift decaying with 12 ns,
@@ -77,6 +85,12 @@ The h3 rejection misses the comparison's bound. h3 lies 65 to 102 dB under h2 on
 h2 agree within 0.36 dB, and the misses are all on samples beyond 81 dB (sample 2: 95.1 dB at 20 ns
 against 101.7 dB at 50 ns). No run was made to show which of the two is nearer the true value.
 The h3_rejection row's bound is 25 dB, 40 dB under every figure here.
+
+The other benches that settle for 20 ns were checked at the five corners without mismatch. The
+core_h2 bench at 20 ns against the same deck at 50 ns (scratch copy, extracted core) gives h2 at src
+within 0.04% at every corner. The noise bench's carrier is the same transient as the harmonics
+bench's, whose nominal h2 at ss_hot moves by 0.007 dB between 20 and 50 ns (``make settling``), so
+its floor moves by as much. It was not rerun at 50 ns.
 
 Run time of one bench at ss_hot without mismatch, the revision before these changes (ea9c456)
 against this one, run side by side on one machine in one session, twice each (``signoff sim

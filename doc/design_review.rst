@@ -230,8 +230,9 @@ concern blocks that are not drawn yet.
      - At 20 ns of settling the gate still carried about 1 mV of src's rectified step, which biases
        h2 and moves the worst sample's rejection.
      - CI time cannot halve by cutting the settling alone
-     - R_b of 4.1 kOhm and R_g of 0.57 kOhm (with the replica's 1/gm, about 4 ns each), 20 ns of
-       settling, and a harmonic fit with an offset, a ramp and a parabola.
+     - R_b of 4.1 kOhm and R_g of 0.57 kOhm, 20 ns of settling, and a harmonic fit with an offset, a
+       ramp and a parabola. With the bias nodes in series the gate relaxes with 5.0 ns and the output
+       with about 11 ns at ss_hot (scratch transient), so the fit takes out a drift of a few mV.
      - ``tests/test_spectrum.py`` (a tone on a 12 ns exponential drift, either sign); ``make
        settling`` (30 samples at ss_hot, 20 against 50 ns, recorded in the design notes, h3 outside
        its 0.5 dB bound); the run-time ratios in the design notes

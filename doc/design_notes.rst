@@ -120,9 +120,12 @@ signoff/doubler.toml BENCH --corner ss_hot --samples 0 -j 1`` under ``time``, us
   30``), and 30 transients of about 9 s each leave CI.
 
 The whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, took 6 min 21 s and 45.0 CPU
-minutes (user plus system, under ``time``) on this revision, against 11 min 15 s and 82.6 CPU
-minutes for the revision before (ea9c456, with the locked files copied in so that its lock check
-could pass), run the same way in the same session: 0.56 of the time and 0.55 of the CPU time.
+minutes (user plus system, under ``time``) on this revision, and 7 min 23 s and 52.1 CPU minutes in
+a second run after changes to comments only. The revision before (ea9c456, with the locked files
+copied in so that its lock check could pass), run once the same way in the same session, took
+11 min 15 s and 82.6 CPU minutes: 0.56 to 0.65 of its time and 0.55 to 0.63 of its CPU time. The
+spread between the two runs of the same work is the machine's, so a single run each does not decide
+the whole run's ratio more closely than that.
 
 Core and gain stage
 -------------------

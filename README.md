@@ -97,7 +97,7 @@ Three planted faults are caught in the run: the start-up pull-up drawn with the 
 
 The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. Doubling adds 6.02 dB to the LO's own phase noise, which the datasheet adds to this floor. The same circuit with every block as its schematic gives 82.0, 82.9, 60.4, 100.4 and 75.6 mV (`signoff sim signoff/doubler.toml harmonics --schematic`). A guard run (`make guard`) adds C_c's met3 plate (33 fF for the 4 pF C_c) to src and doubles every inter-block wire load on the schematic: h2 falls to 55.4 mV at ss_hot and stays at least 71.8 mV at the other corners. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage keeps a gain of at least 9.18 and at least 177 and 185 mV of headroom everywhere, and h2 stays at least 55.9 mV except at 1.62 V, hot, with slow devices and low resistors (48.9 mV), where the tail's overdrive rises. What is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints.
 
-The transient benches settle for 20 ns before their 8 input periods, and `lodoubler.spectrum` fits an offset, a ramp and a parabola with the tones. On the 30 samples at ss_hot the 20 ns runs give h2 within 0.01 dB of 50 ns runs and the fundamental and fourth-harmonic rejections within 0.27 dB, while h3, 65 to 102 dB under h2, differs by up to 6.6 dB (`make settling`, design notes). One harmonics run and one band run at ss_hot take 0.54 to 0.56 and 0.50 to 0.52 of the time of the revision before. A clean-clone `.ci/run` with an empty HOME took 6.3 minutes on 8 cores here, 45 CPU-minutes of user and system time, against 11.3 minutes and 83 CPU-minutes for the revision before, run the same way in the same session (0.56 and 0.55).
+The transient benches settle for 20 ns before their 8 input periods, and `lodoubler.spectrum` fits an offset, a ramp and a parabola with the tones. On the 30 samples at ss_hot the 20 ns runs give h2 within 0.01 dB of 50 ns runs and the fundamental and fourth-harmonic rejections within 0.27 dB, while h3, 65 to 102 dB under h2, differs by up to 6.6 dB (`make settling`, design notes). One harmonics run and one band run at ss_hot take 0.54 to 0.56 and 0.50 to 0.52 of the time of the revision before. A clean-clone `.ci/run` with an empty HOME took 6.3 and 7.4 minutes on 8 cores here in two runs, 45 and 52 CPU-minutes of user and system time, against 11.3 minutes and 83 CPU-minutes in one run of the revision before, run the same way in the same session (0.56 to 0.65 of its time, 0.55 to 0.63 of its CPU time).
 
 ## Pins
 

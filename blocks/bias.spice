@@ -54,7 +54,7 @@ xmrgain pgain gain_drain vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=4 ad=0.783 as=0
 xpcgain pgain pgain vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 0.14 uA/um, gm/ID 15, leaves xmrgain its saturation margin at ss_cold
 
 * OUTPUTS
-xmocore i_core pcore vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ six xpc, 138 uA into the two-unit tail reference
+xmocore i_core pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1260 l=2 nf=63 ad=185.6 as=185.6 pd=1298.56 ps=1298.56 $ 7.9 xpc, 166 uA into the two-unit tail reference; scaled with the pair's W/L so that Vov0 holds
 * The gain stage takes three parts: constant gm, the overdrive branch's current, which falls when hot,
 * and the supply-tracking part. The mix was set at the five corners and the seven crossings of the
 * ranges for at least 100 mV of margin at M_cs and at the cascode, over 30 mismatch samples at the five

@@ -123,8 +123,8 @@ class Drawing:
 
 
 # PAIR
-PAIR_L = 0.5
-PAIR_W = 5.0
+PAIR_L = 0.46
+PAIR_W = 6.0
 PAIR_STRIP = 0.29
 ORDER = "ABBABAAB"
 FINGERS = 5

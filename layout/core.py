@@ -37,8 +37,8 @@ class Drawing:
         """A centred array of square cuts in a box."""
         columns = max(1, int((x1 - x0 + space) / (size + space) + 1e-6))
         rows = max(1, int((y1 - y0 + space) / (size + space) + 1e-6))
-        left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
-        bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
+        left = snap((x0 + x1 - columns * size - (columns - 1) * space) / 2)
+        bottom = snap((y0 + y1 - rows * size - (rows - 1) * space) / 2)
         for column in range(columns):
             for row in range(rows):
                 x = left + column * (size + space)
@@ -141,14 +141,18 @@ def draw_pair(draw):
 
     # Source and drain strips, src on the even ones inside the dummies and vdd on the rest.
     # src takes met1 in the middle of the row and vdd at both ends, so that they never run side by side.
+    # The straps lie symmetric about the row's middle, so that the lo_p bar above and the lo_n bar
+    # below see the same metal. One via1 a strip carries its 0.15 mA against 0.29 mA a via.
     def strip_net(index):
         return "src" if index % 2 == 0 and 0 < index < count + 2 else "vdd"
 
+    middle = PAIR_W / 2
+    bands = [(0.1, 0.6), (middle - 0.25, middle + 0.25), (PAIR_W - 0.6, PAIR_W - 0.1)]
     for index, (x0, x1) in enumerate(strips):
         if strip_net(index) == "src":
-            draw.sd_strip(x0, x1, 0, PAIR_W, metal=[(1.5, 3.5)])
+            draw.sd_strip(x0, x1, 0, PAIR_W, metal=[(middle - 0.3, middle + 0.3)])
         else:
-            draw.sd_strip(x0, x1, 0, PAIR_W, metal=[(0, 1.0), (4.0, PAIR_W)])
+            draw.sd_strip(x0, x1, 0, PAIR_W, metal=[(0, 0.75), (PAIR_W - 0.75, PAIR_W)])
 
     # gates, lo_p bar above the row and lo_n below, point-symmetric about the centre
     bar_top = (PAIR_W + 0.34, PAIR_W + 0.74)
@@ -210,13 +214,12 @@ def draw_pair(draw):
         draw.rect("met1", ring_box[0] - 0.41, y0 + 0.04, ring_box[2] + 0.41, y1 - 0.04)
         draw.cuts("mcon", ring_box[0], y0 + 0.08, ring_box[2], y1 - 0.08, 0.17, 0.19)
 
-    # met2 straps over the row: vdd, src, src, vdd
+    # met2 straps over the row: vdd, src, vdd
     spine = (-2.2, -1.4)
     spines = [spine, (row_x1 - spine[1], row_x1 - spine[0])]
-    bands = [(0.1, 0.9), (1.6, 2.4), (2.6, 3.4), (4.1, 4.9)]
     src_x = (strips[2][0] + 0.015, strips[count][1] - 0.015)
     for band, (y0, y1) in enumerate(bands):
-        net = "src" if band in (1, 2) else "vdd"
+        net = "src" if band == 1 else "vdd"
         if net == "src":
             draw.rect("met2", src_x[0], y0, src_x[1], y1)
         else:
@@ -225,12 +228,11 @@ def draw_pair(draw):
                 draw.via2((x0 + x1) / 2, (y0 + y1) / 2)
         for index, (x0, x1) in enumerate(strips):
             if strip_net(index) == net:
-                for yc in ((y0 + y1) / 2 - 0.16, (y0 + y1) / 2 + 0.16):
-                    draw.via1((x0 + x1) / 2, yc)
+                draw.via1((x0 + x1) / 2, (y0 + y1) / 2)
 
     return {
         "row_x1": row_x1, "centre": centre, "fingers": fingers,
-        "spines": spines, "src_bands": bands[1:3], "ring_box": ring_box,
+        "spines": spines, "src_bands": bands[1:2], "ring_box": ring_box,
     }
 
 
@@ -248,40 +250,46 @@ def draw_tail(draw, x0, y0):
     strips, gates = draw.row(x0, y0, TAIL_W, [TAIL_L] * fingers, TAIL_STRIP)
     y1 = y0 + TAIL_W
 
-    # Strips: even ones are sources on vss, odd ones are unit drains. Sources take met1 in the
-    # lower half and drains in the upper half only, so the two never run side by side: that
-    # coupling had been most of the wiring capacitance on src.
+    # Strips: even ones are sources on vss, odd ones are unit drains. Sources take met1 at the
+    # bottom and the src drains in the middle only, so the two never run side by side, and the
+    # row's top edge, nearest the lo_n line, carries no src metal.
+    middle = y0 + TAIL_W / 2
     drain_net = []
     for index, (s0, s1) in enumerate(strips):
         if index % 2 == 0:
             drain_net.append("vss")
-            draw.sd_strip(s0, s1, y0, y1, metal=[(y0, y0 + 2.0)])
+            draw.sd_strip(s0, s1, y0, y1, metal=[(y0, y0 + 1.1)])
+        elif TAIL_UNITS[index // 2] == "R":
+            drain_net.append("i_core")
+            draw.sd_strip(s0, s1, y0, y1, metal=[(y0, y0 + 1.0)])
         else:
-            drain_net.append("i_core" if TAIL_UNITS[index // 2] == "R" else "src")
-            draw.sd_strip(s0, s1, y0, y1, metal=[(y0 + 3.0, y1)])
+            drain_net.append("src")
+            draw.sd_strip(s0, s1, y0, y1, metal=[(middle - 0.3, middle + 0.3)])
 
-    # fixed units and the reference: gates on the i_core bar above
+    # Fixed units and the reference: gates on the i_core bar below the row, on the side away from
+    # the pair. Above the row, 3 um from the lo_n line, the bar took 16 aF from lo_n and none from
+    # lo_p, which alone held h1 at the output 74 dB under h2 at ss_hot.
     shared = [i for i, unit in enumerate(TAIL_UNITS) if unit != "S"]
     first = gates[2 * shared[0]][0]
     last = gates[2 * shared[-1] + 1][1]
-    bar = (y1 + 0.34, y1 + 0.74)
+    bar = (y0 - 0.74, y0 - 0.34)
     yc = sum(bar) / 2
-    draw.rect("poly", first - 0.1, bar[0], last + 0.1, bar[1])
-    draw.rect("npc", first - 0.2, yc - 0.185, last + 0.2, yc + 0.185)
+    draw.rect("poly", first - 0.05, bar[0], last + 0.05, bar[1])
+    draw.rect("npc", first - 0.1, yc - 0.185, last + 0.1, yc + 0.185)
     draw.rect("li", first, yc - 0.165, last, yc + 0.165)
     for unit in shared:
         for g0, g1 in gates[2 * unit:2 * unit + 2]:
-            draw.rect("poly", g0, y0 - 0.13, g1, bar[1])
+            draw.rect("poly", g0, bar[0], g1, y1 + 0.13)
             xc = (g0 + g1) / 2
             draw.rect("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
             draw.rect("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
-    i_core_line = (y1 + 0.29, y1 + 0.79)
+    i_core_line = (y0 - 0.79, y0 - 0.29)
 
-    # reference drains up into the i_core line
+    # reference drains down into the i_core line
     for index, (s0, s1) in enumerate(strips):
         if drain_net[index] == "i_core":
             xc = (s0 + s1) / 2
-            draw.rect("met1", xc - 0.13, y1 - 1.0, xc + 0.13, i_core_line[1])
+            draw.rect("met1", xc - 0.13, i_core_line[0], xc + 0.13, y0 + 1.0)
 
     # switched units: each pair of fingers to its own pad below
     pads = []
@@ -297,21 +305,22 @@ def draw_tail(draw, x0, y0):
         draw.poly_contact(xc, y0 - 0.54)
         pads.append(xc)
 
-    # met2 straps over the row: vss in the lower half, src in the upper
-    bands = [(y0 + 0.2, y0 + 0.9), (y0 + 1.1, y0 + 1.8), (y0 + 3.2, y0 + 3.9), (y0 + 4.1, y0 + 4.8)]
+    # met2 straps over the row: vss at the bottom, src in the middle
+    bands = [(y0 + 0.2, y0 + 0.9), (middle - 0.25, middle + 0.25)]
     src_x = (strips[1][0] + 0.015, strips[-2][1] - 0.015)
     for band, (b0, b1) in enumerate(bands):
-        net = "vss" if band < 2 else "src"
+        net = "vss" if band == 0 else "src"
+        steps = (-0.16, 0.16) if net == "vss" else (0,)
         if net == "src":
             draw.rect("met2", src_x[0], b0, src_x[1], b1)
         for index, (s0, s1) in enumerate(strips):
             if drain_net[index] == net:
-                for yv in ((b0 + b1) / 2 - 0.16, (b0 + b1) / 2 + 0.16):
-                    draw.via1((s0 + s1) / 2, yv)
+                for step in steps:
+                    draw.via1((s0 + s1) / 2, (b0 + b1) / 2 + step)
 
     return {
         "x1": strips[-1][1], "first": first, "last": last, "i_core_line": i_core_line,
-        "pads": pads, "vss_bands": bands[:2], "src_bands": bands[2:],
+        "pads": pads, "vss_bands": bands[:1], "src_bands": bands[1:],
     }
 
 
@@ -400,10 +409,11 @@ def build(path):
     tail_length = 2 * len(TAIL_UNITS) * (TAIL_L + TAIL_STRIP) + TAIL_STRIP
     tail_x0 = snap(centre - tail_length / 2)
     ring_gap = 0.7
-    tail_top = pair["ring_box"][1] - 0.41 - ring_gap - 0.41 - 1.2
+    tail_margin = 0.6
+    tail_top = pair["ring_box"][1] - 0.41 - ring_gap - 0.41 - tail_margin
     tail_y0 = tail_top - TAIL_W
     tail = draw_tail(draw, tail_x0, tail_y0)
-    tail_ring = (tail_x0 - 0.8, tail_y0 - 3.55, tail["x1"] + 0.8, tail_top + 1.2)
+    tail_ring = (tail_x0 - 0.8, tail_y0 - 3.55, tail["x1"] + 0.8, tail_top + tail_margin)
     draw.ring(*tail_ring)
     draw.rect("met1", tail_ring[0] - 0.41, tail_ring[3] + 0.04, tail_ring[2] + 0.41, tail_ring[3] + 0.37)
     draw.cuts("mcon", tail_ring[0], tail_ring[3] + 0.08, tail_ring[2], tail_ring[3] + 0.33, 0.17, 0.19)
@@ -418,21 +428,27 @@ def build(path):
             draw.rect("mcon", x - 0.085, (b0 + b1) / 2 - 0.085, x + 0.085, (b0 + b1) / 2 + 0.085)
     draw.label("met2", "vss", tail_ring[0] - 0.2, sum(tail["vss_bands"][0]) / 2)
 
-    # src: met3 straps from the pair's src straps down to the tail's
-    strap_top = PAIR_W + 1.0
-    for offset in (-12.5, -4.5, 4.5, 12.5):
+    # src: two met3 straps from the pair's src strap down to the tail's, each on four via2 for half
+    # the tail current (0.48 mA a via at 90 C in the kit's LEF). Each strap runs on over the pair's
+    # ring as it does below the lo_n line, so that it crosses lo_p and lo_n alike.
+    strap_top = pair["ring_box"][3] + 0.41
+    offsets = (-8.0, 8.0)
+    for offset in offsets:
         xs = centre + offset
-        draw.rect("met3", xs - 0.5, tail["src_bands"][0][0], xs + 0.5, strap_top)
+        draw.rect("met3", xs - 0.4, sum(tail["src_bands"][0]) / 2 - 0.4, xs + 0.4, strap_top)
         for b0, b1 in pair["src_bands"] + tail["src_bands"]:
+            draw.rect("met2", xs - 0.4, (b0 + b1) / 2 - 0.4, xs + 0.4, (b0 + b1) / 2 + 0.4)
             for dx in (-0.2, 0.2):
-                draw.via2(xs + dx, (b0 + b1) / 2)
-    draw.label("met3", "src", centre - 12.5, strap_top - 0.3)
+                for dy in (-0.2, 0.2):
+                    draw.via2(xs + dx, (b0 + b1) / 2 + dy)
+    draw.label("met3", "src", centre + offsets[0], strap_top - 0.3)
 
-    # i_core line out to the left, down to the switches
+    # i_core line under the tail, out to the left on met2 over the switched units' pads
     line = tail["i_core_line"]
     i_core_x = (tail_ring[0] - 1.25, tail_ring[0] - 0.85)
-    draw.rect("met1", i_core_x[0], line[0], tail["last"] + 0.1, line[1])
-    draw.via1(sum(i_core_x) / 2, sum(line) / 2)
+    draw.rect("met1", tail["first"], line[0], tail["last"], line[1])
+    draw.via1(tail["first"] + 0.2, sum(line) / 2)
+    draw.rect("met2", i_core_x[0], sum(line) / 2 - 0.2, tail["first"] + 0.33, sum(line) / 2 + 0.2)
 
     # switch cells under the tail ring
     cells_y0 = tail_ring[1] - 0.41
@@ -489,6 +505,8 @@ def build(path):
 def write_lod(path, pair):
     """The pair as one device per finger, with sa and sb from the drawn row."""
     row_x1 = pair["row_x1"]
+    area = PAIR_W * PAIR_STRIP / 2  # half of each shared strip, as the extraction counts it
+    perimeter = PAIR_W + PAIR_STRIP
     lines = ["* generated by layout/core.py: the pair one device per finger, sa and sb from the drawn row",
              ".subckt pair_lod lo_p lo_n src vdd vss"]
     for index, (side, g0, g1) in enumerate(pair["fingers"]):
@@ -496,7 +514,7 @@ def write_lod(path, pair):
         sb = row_x1 - g1
         name = f"xm{1 if side == 'A' else 2}f{index}"
         lines.append(f"{name} vdd {SIDE_NET[side]} src vss sky130_fd_pr__nfet_01v8 w={PAIR_W:g} "
-                     f"l={PAIR_L:g} sa={sa:.3f} sb={sb:.3f} ad=0.725 as=0.725 pd=5.29 ps=5.29")
+                     f"l={PAIR_L:g} sa={sa:.3f} sb={sb:.3f} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
     lines.append(".ends pair_lod")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -24,7 +24,7 @@ M4 = (71, 20)
 CAPM = (89, 44)
 TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 
-SD = 0.29    # source and drain strip, as in the schematic's ad and as
+SD = 0.28    # source and drain strip: a licon and 0.055 um to the gate each side, the least there is
 GRID = 0.005
 
 cell = gdstk.Cell("gain")
@@ -76,10 +76,15 @@ def via3(x0, y0, x1, y1):
 
 
 # NFET
-def nfet(x0, y0, width, length, fingers, source_down=1.0):
+def nfet(x0, y0, width, length, fingers, source_down=1.0, drain_pad=None, source_top=0.02,
+         source_w=0.26, bar_gap=0.3, drain_top=0.02):
     """Fingers along x; sources (even strips) reach down in met1 by source_down,
     drains (odd strips) get a via to a met2 bar across the middle, gates join in
-    a poly bar on top with a met1 strap. Returns the places to wire to."""
+    a poly bar bar_gap over the diffusion with a met1 strap. With drain_pad, a drain
+    strip is met1 only over that height round its via and li along the rest, which
+    takes most of the strips' side coupling off the drain. source_top and source_w
+    shorten and narrow the sources' met1 under the gate strap; drain_top stops a
+    drain's li and contacts short of the gate bar. Returns the places to wire to."""
     pitch = length + SD
     x1 = x0 + fingers * pitch + SD
     y1 = y0 + width
@@ -87,7 +92,7 @@ def nfet(x0, y0, width, length, fingers, source_down=1.0):
     rect(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
 
     # gates
-    bar = y1 + 0.3
+    bar = y1 + bar_gap
     for finger in range(fingers):
         gx = x0 + SD + finger * pitch
         rect(POLY, gx, y0 - 0.13, gx + length, bar)
@@ -102,16 +107,24 @@ def nfet(x0, y0, width, length, fingers, source_down=1.0):
     middle = y0 + width / 2
     for strip in range(fingers + 1):
         sx = x0 + strip * pitch
-        cuts(LICON, 0.17, 0.34, sx + 0.06, y0 + 0.06, sx + 0.23, y1 - 0.06)
-        rect(LI, sx + 0.06, y0 + 0.02, sx + 0.23, y1 - 0.02)
-        cuts(MCON, 0.17, 0.36, sx + 0.06, y0 + 0.1, sx + 0.23, y1 - 0.1)
+        c = sx + SD / 2
+        top = 0.02 if strip % 2 == 0 else drain_top
+        cuts(LICON, 0.17, 0.34, c - 0.085, y0 + 0.06, c + 0.085, y1 - top - 0.04)
+        rect(LI, c - 0.085, y0 + 0.02, c + 0.085, y1 - top)
         if strip % 2 == 0:
-            rect(M1, sx + 0.015, y0 - source_down, sx + 0.275, y1 - 0.02)
+            cuts(MCON, 0.17, 0.36, c - 0.085, y0 + 0.1, c + 0.085, y1 - source_top - 0.08)
+            rect(M1, c - source_w / 2, y0 - source_down, c + source_w / 2, y1 - source_top)
+            continue
+        if drain_pad:
+            cuts(MCON, 0.17, 0.36, c - 0.085, middle - drain_pad / 2 + 0.08,
+                 c + 0.085, middle + drain_pad / 2 - 0.08)
+            rect(M1, c - 0.13, middle - drain_pad / 2, c + 0.13, middle + drain_pad / 2)
         else:
-            rect(M1, sx + 0.015, y0 + 0.02, sx + 0.275, y1 - 0.02)
-            rect(VIA1, sx + 0.07, middle - 0.075, sx + 0.22, middle + 0.075)
+            cuts(MCON, 0.17, 0.36, c - 0.085, y0 + 0.1, c + 0.085, y1 - 0.1)
+            rect(M1, c - 0.13, y0 + 0.02, c + 0.13, y1 - 0.02)
+        rect(VIA1, c - 0.075, middle - 0.075, c + 0.075, middle + 0.075)
     last_drain = fingers if fingers % 2 else fingers - 1
-    rect(M2, x0 + pitch, middle - 0.2, x0 + last_drain * pitch + SD, middle + 0.2)
+    rect(M2, x0 + pitch - 0.03, middle - 0.15, x0 + last_drain * pitch + SD + 0.03, middle + 0.15)
     return dict(x0=x0, x1=x1, y0=y0, y1=y1, middle=middle,
                 gate=(x0, bar + 0.02, x1, bar + 0.35))
 
@@ -155,113 +168,143 @@ def resistor_implants(x0, y0, x1, y1):
 
 
 # MIM CAPACITOR, met3 bottom plate, met4 top plate through via3
-def mim(x0, y0, size):
+def mim(x0, y0, size, inset=0.0):
     rect(CAPM, x0, y0, x0 + size, y0 + size)
     rect(M3, x0 - 0.14, y0 - 0.14, x0 + size + 0.14, y0 + size + 0.14)
-    cuts(VIA3, 0.2, 2.0, x0 + 0.3, y0 + 0.3, x0 + size - 0.3, y0 + size - 0.3)
-    rect(M4, x0, y0, x0 + size, y0 + size)
+    cuts(VIA3, 0.2, 2.0, x0 + inset + 0.3, y0 + inset + 0.3, x0 + size - inset - 0.3, y0 + size - inset - 0.3)
+    rect(M4, x0 + inset, y0 + inset, x0 + size - inset, y0 + size - inset)
 
 
 # PLACEMENT
+# C_c, then M_cs beside it with the cascode over M_cs's right end and R_L straight after both, so that
+# gate and drn are each a few um of wire and lie apart; the replica, its resistors and the decoupling
+# MIM, whose nets are AC grounds or fed through 0.57 kOhm, take the long wires.
 cc = 45.0
-mim(0, 0, cc)
+mim(0, 0, cc, inset=2.0)
 label(M3, "src", 1.0, 1.0)
 
-# M_cs with its replica at the same finger pitch, sources on one tapped vss rail
+# The strips: drains in met1 only round their vias, 0.45 um, one contact and its via (M_cs's row
+# alone has 44 fF from mid to vss with its drains in full met1, 24 fF so); the sources' met1 narrowed
+# and stopped 0.6 um under the gate strap; the drains' li and contacts 0.4 um short of the gate bar;
+# the cascodes' gate bars 0.9 um up, since i_gain is an AC ground.
+PAD = 0.45
 cs_y = 20.0
-mcs = nfet(49.0, cs_y, 5.0, 0.18, 52, source_down=2.0)
-mrep = nfet(mcs["x1"] + 1.5, cs_y, 5.0, 0.18, 13, source_down=2.0)
 rail_y = cs_y - 2.1
-tap_rail(mcs["x0"], mrep["x1"], rail_y)
+mcs = nfet(49.0, cs_y, 5.0, 0.18, 52, source_down=2.0, drain_pad=PAD, source_top=0.6, source_w=0.23,
+           drain_top=0.4)
+tap_rail(mcs["x0"], mcs["x1"], rail_y)
 label(M1, "vss", mcs["x0"] + 0.5, rail_y + 0.25)
 
-casc_y = cs_y + 7.2
-mcasc = nfet(mcs["x0"] + 9.0, casc_y, 2.5, 0.18, 20, source_down=1.2)
-mrcasc = nfet(mrep["x0"], casc_y, 2.5, 0.18, 5, source_down=1.2)
+casc_y = cs_y + 8.2
+casc_x0 = mcs["x1"] - (20 * (0.18 + SD) + SD) - 0.3
+mcasc = nfet(casc_x0, casc_y, 2.5, 0.18, 20, source_down=1.2, drain_pad=PAD, bar_gap=0.9,
+             drain_top=0.4)
 
-# mid: M_cs drains on met2, cascode sources on a met1 bar under the cascode
+# mid: M_cs's drain bar runs on past its right end and rises there, clear of M_cs's gate strap, to
+# a met1 bar under the cascode's sources
 mid_bar = casc_y - 1.2
-rect(M1, mcasc["x0"], mid_bar, mcasc["x1"], mid_bar + 0.5)
-for x in (mcasc["x0"] + 2.0, mcasc["x1"] - 2.0):
-    rect(M2, x, mcs["middle"] - 0.2, x + 0.5, mid_bar + 0.5)
-    via1(x, mid_bar, x + 0.5, mid_bar + 0.5)
+mx = mcs["x1"] + 0.3
+rect(M2, mcs["x1"] - 1.0, mcs["middle"] - 0.2, mx + 0.5, mcs["middle"] + 0.2)
+rect(M2, mx, mcs["middle"] - 0.2, mx + 0.5, mid_bar + 0.5)
+rect(M1, mcasc["x0"], mid_bar, mx + 0.5, mid_bar + 0.5)
+via1(mx, mid_bar, mx + 0.5, mid_bar + 0.5)
 label(M1, "mid", mcasc["x0"] + 0.5, mid_bar + 0.25)
 
-# rep_mid: the same between the replicas
-rect(M1, mrcasc["x0"], mid_bar, mrep["x1"], mid_bar + 0.5)
-rect(M2, mrep["x1"] - 0.6, mrep["middle"] - 0.2, mrep["x1"] - 0.1, mid_bar + 0.5)
-via1(mrep["x1"] - 0.6, mid_bar, mrep["x1"] - 0.1, mid_bar + 0.5)
+# R_L upright just right of M_cs, its upper head (drn) level with the cascode's drain bar
+rl_x = mcs["x1"] + 1.4
+rl_top = mcasc["middle"] - 1.0
+rl = resistor(rl_x, rl_top - 10.0, 5.73, 10.0)
+resistor_implants(rl_x, rl_top - 10.0 - 2.08, rl_x + 5.73, rl_top + 2.08)
+label(M1, "vdd", rl_x + 1.0, rl[0][1] + 1.0)
 
-# RESISTORS
-# xrg and xrcasc share their lower row of heads, R_L stands beside them.
-res_x = mrep["x1"] + 2.3
-rg = resistor(res_x, 27.0, 1.0, 0.6)
-rcasc = resistor(res_x + 1.5, 27.0, 4.0, 16.0)
-rl = resistor(res_x + 6.0, 30.0, 5.73, 10.0)
-resistor_implants(res_x, 27.0 - 2.08, res_x + 6.0 + 5.73, 43.0 + 2.08)
+# drn: the cascode's drain bar runs on into R_L's upper head
+rect(M2, mcasc["x1"] - 1.0, mcasc["middle"] - 0.2, rl_x + 1.0, mcasc["middle"] + 0.2)
+via1(rl_x + 0.1, mcasc["middle"] - 0.25, rl_x + 1.0, mcasc["middle"] + 0.25)
+label(M2, "drn", mcasc["x0"] + 1.0, mcasc["middle"])
 
 # gate: C_c's top plate to M_cs's gate strap through an island of met3 clear of the bottom plate
 gate_cs = mcs["gate"]
 gy0, gy1 = gate_cs[1] - 0.5, gate_cs[3] + 0.5
-rect(M4, cc - 1.0, gy0, 47.8, gy1)
+rect(M4, cc - 3.0, gy0, 47.8, gy1)
 via3(46.8, gy0, 47.8, gy1)
 via2(46.8, gy0, 47.8, gy1)
 via1(46.8, gy0, 47.8, gy1)
 rect(M1, 47.8, gate_cs[1], gate_cs[0] + 0.1, gate_cs[3])
 label(M1, "gate", gate_cs[0] + 0.5, (gate_cs[1] + gate_cs[3]) / 2)
 
-# gate on to xrg's lower head in met3
-gx = gate_cs[2] - 1.0
-via1(gx, gate_cs[1], gate_cs[2] - 0.2, gate_cs[3])
-via2(gx, gate_cs[1], gate_cs[2] - 0.2, gate_cs[3])
-rect(M3, gx, gate_cs[1], res_x + 1.0, gate_cs[3])
-rect(M3, res_x, gate_cs[1], res_x + 1.0, 26.73)
-via2(res_x, 26.33, res_x + 1.0, 26.73)
-via1(res_x, 26.33, res_x + 1.0, 26.73)
+# xrg under the gate's via stack, its upper head on gate, its lower head on bias_cs
+rg_x = 46.85
+rg_y = gy0 - 0.16 - 2.08 - 0.6
+rg = resistor(rg_x, rg_y, 1.0, 0.6)
+resistor_implants(rg_x, rg_y - 2.08, rg_x + 1.0, rg_y + 0.6 + 2.08)
+rect(M1, rg_x, rg[1][3] - 0.1, rg_x + 0.95, gy0 + 0.1)
 
-# bias_cs: replica gate, cascode replica drain, xrcasc's lower head and xrg's upper head in met2
+# REPLICA, right of R_L, with its cascode above it
+rep_x = rl_x + 5.73 + 2.0
+mrep = nfet(rep_x, cs_y, 5.0, 0.18, 13, source_down=2.0, drain_pad=PAD, source_top=0.6, source_w=0.23,
+            drain_top=0.4)
+tap_rail(mrep["x0"], mrep["x1"], rail_y)
+mrcasc = nfet(rep_x, casc_y, 2.5, 0.18, 5, source_down=1.2, drain_pad=PAD, bar_gap=0.9, drain_top=0.4)
+# vss: the two rails joined in met2 over R_L's lower end
+via1(mcs["x1"] - 0.6, rail_y, mcs["x1"], rail_y + 0.5)
+via1(mrep["x0"], rail_y, mrep["x0"] + 0.6, rail_y + 0.5)
+rect(M2, mcs["x1"] - 0.6, rail_y, mrep["x0"] + 0.6, rail_y + 0.5)
+
+# rep_mid: the replica's drains up to the replica cascode's sources
+rect(M1, mrcasc["x0"], mid_bar, mrcasc["x1"], mid_bar + 0.5)
+rect(M2, mrcasc["x0"] + 1.0, mrep["middle"] - 0.2, mrcasc["x0"] + 1.5, mid_bar + 0.5)
+via1(mrcasc["x0"] + 1.0, mid_bar, mrcasc["x0"] + 1.5, mid_bar + 0.5)
+
+# xrcasc upright right of the replica; its lower head on the replica's gate strap (bias_cs)
+rc_x = mrep["x1"] + 2.0
 gate_rep = mrep["gate"]
-bx = mrcasc["x0"] + 0.41
-via1(bx, gate_rep[1], bx + 0.4, gate_rep[3])
-rect(M2, bx, gate_rep[1], bx + 0.4, mrcasc["middle"] + 0.2)
-rect(M2, bx, mrcasc["middle"] - 0.2, res_x + 2.5, mrcasc["middle"] + 0.2)
-rect(M2, res_x + 1.6, 26.0, res_x + 2.4, 29.3)
-via1(res_x + 1.6, 26.0, res_x + 2.4, 26.6)
-rect(M2, res_x, 28.8, res_x + 2.4, 29.3)
-via1(res_x, 28.8, res_x + 1.0, 29.3)
+rc_y = gate_rep[3] + 0.11
+rcasc = resistor(rc_x, rc_y, 4.0, 16.0)
+resistor_implants(rc_x, rc_y - 2.08, rc_x + 4.0, rc_y + 16.0 + 2.08)
+rect(M1, mrep["x1"], gate_rep[1], rc_x + 0.5, gate_rep[3])
 
-# i_gain: both cascode gates on one met1 strap, xrcasc's upper head, the decoupling MIM
+# bias_cs: xrg's lower head along the bottom in met2, up beside the replica, and the replica
+# cascode's drain bar
+bx = mrep["x1"] + 0.5
+rect(M2, rg_x, rg[0][1], rg_x + 1.0, rg[0][3])
+via1(rg_x, rg[0][1], rg_x + 1.0, rg[0][1] + 1.0)
+rect(M2, rg_x, 15.0, rg_x + 1.0, rg[0][1] + 0.5)
+rect(M2, rg_x, 15.0, bx + 0.5, 15.5)
+rect(M2, bx, 15.0, bx + 0.5, mrcasc["middle"] + 0.2)
+via1(bx - 0.05, gate_rep[1] - 0.1, bx + 0.55, gate_rep[3] + 0.1)
+rect(M2, mrcasc["x0"] + 0.47, mrcasc["middle"] - 0.2, bx + 0.5, mrcasc["middle"] + 0.2)
+
+# i_gain: both cascode gate straps, xrcasc's upper head and the decoupling MIM, in met2 above the
+# cascodes, clear of R_L's drn head
 gate_casc = mcasc["gate"]
-rect(M1, gate_casc[0], gate_casc[1], mrcasc["gate"][2], gate_casc[3])
 label(M1, "i_gain", gate_casc[0] + 0.5, (gate_casc[1] + gate_casc[3]) / 2)
-ix = mrcasc["x1"] - 0.4
-via1(ix, gate_casc[1], ix + 0.4, gate_casc[3])
-rect(M2, ix, gate_casc[1], ix + 0.4, 44.2)
-rect(M2, 67.6, 43.8, res_x + 2.5, 44.2)
-rect(M2, res_x + 1.6, 43.4, res_x + 2.4, 44.2)
-via1(res_x + 1.6, 43.4, res_x + 2.4, 44.0)
-dec_x, dec_y = 50.0, 34.0
-mim(dec_x, dec_y, 16.0)
-rect(M4, dec_x + 15.0, 43.8, 68.6, 44.6)
-via3(67.6, 43.8, 68.6, 44.6)
-via2(67.6, 43.8, 68.6, 44.6)
+iy = gate_casc[3] + 2.6
+ix = gate_casc[0] + 0.6
+via1(ix, gate_casc[1] - 0.05, ix + 0.6, gate_casc[3] + 0.05)
+rect(M2, ix, gate_casc[1], ix + 0.6, iy + 0.5)
+rx = mrcasc["gate"][0] + 0.6
+gate_rcasc = mrcasc["gate"]
+via1(rx, gate_rcasc[1] - 0.05, rx + 0.6, gate_rcasc[3] + 0.05)
+rect(M2, rx, gate_rcasc[1], rx + 0.6, iy + 0.5)
+ux = rc_x + 1.0
+rect(M2, ix, iy, ux + 1.0, iy + 0.5)
+rect(M2, ux, iy, ux + 1.0, rcasc[1][3])
+via1(ux, rcasc[1][1], ux + 1.0, rcasc[1][3])
 
-# vss to the decoupling MIM's bottom plate
-rect(M3, dec_x, rail_y, dec_x + 1.0, dec_y)
-via2(dec_x, rail_y, dec_x + 1.0, rail_y + 0.5)
-via1(dec_x, rail_y, dec_x + 1.0, rail_y + 0.5)
-
-# drn: cascode drains to R_L's lower head in met3
-dx = mcasc["x1"] - 1.2
-via2(dx, mcasc["middle"] - 0.2, dx + 0.8, mcasc["middle"] + 0.2)
-rect(M3, dx, mcasc["middle"] - 0.2, res_x + 8.0, mcasc["middle"] + 0.2)
-rect(M3, res_x + 7.0, mcasc["middle"] - 0.2, res_x + 8.0, 29.0)
-via2(res_x + 7.0, 28.6, res_x + 8.0, 29.0)
-via1(res_x + 7.0, 28.6, res_x + 8.0, 29.0)
-label(M2, "drn", mcasc["x0"] + 1.0, mcasc["middle"])
-
-# vdd at R_L's upper head
-label(M1, "vdd", res_x + 8.0, 41.0)
+# the decoupling MIM under M_cs, level with C_c: its bottom plate up to the vss rail, its top plate
+# up to i_gain's met2 in met4, left of the cascode
+dec = 16.0
+dec_x, dec_y = mcs["x0"] + 0.5, 0.0
+mim(dec_x, dec_y, dec)
+vx = dec_x + dec - 2.0
+rect(M3, vx, dec_y + dec, vx + 1.0, rail_y + 0.5)
+via2(vx, rail_y, vx + 1.0, rail_y + 0.5)
+via1(vx, rail_y, vx + 1.0, rail_y + 0.5)
+ex = mcasc["x0"] - 2.0
+rect(M4, ex, dec_y + dec - 1.0, ex + 1.0, iy + 0.6)
+via3(ex, iy - 0.1, ex + 1.0, iy + 0.6)
+via2(ex, iy - 0.1, ex + 1.0, iy + 0.6)
+rect(M2, ex, iy, ix + 0.6, iy + 0.5)
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gain.gds"
 library = gdstk.Library()

@@ -12,16 +12,18 @@ xrg bias_cs gate vss sky130_fd_pr__res_high_po w=1 l=0.6    ; 0.57 kOhm, most of
 * The lift is i_gain times R, so mid's margin over Vdsat follows i_gain: 189 mV at ss_hot, 348 mV at ff_cold.
 * The lift was raised over the earlier 0.48 V because M_cs gains more from a higher drain than the cascode loses.
 xrcasc i_gain bias_cs vss sky130_fd_pr__res_high_po w=4 l=16    ; 1.4 kOhm, 0.55 V at tt
-xmrcasc bias_cs i_gain rep_mid vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.18 nf=5 ad=2.175 as=2.175 pd=16.74 ps=16.74    ; five fingers of M_casc, 1/4
-xmrep rep_mid bias_cs vss vss sky130_fd_pr__nfet_01v8 w=65 l=0.18 nf=13 ad=10.15 as=10.15 pd=74.06 ps=74.06    ; thirteen fingers of M_cs, 1/4, 2.2% sigma of the stage current
+xmrcasc bias_cs i_gain rep_mid vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.18 nf=5 ad=2.1 as=2.1 pd=16.68 ps=16.68    ; five fingers of M_casc, 1/4
+xmrep rep_mid bias_cs vss vss sky130_fd_pr__nfet_01v8 w=65 l=0.18 nf=13 ad=9.8 as=9.8 pd=73.92 ps=73.92    ; thirteen fingers of M_cs, 1/4, 2.2% sigma of the stage current
 
 * The cascode gate is fed from the high-impedance replica, so it needs its own AC ground.
 xcdec i_gain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    ; 0.5 pF, 130 Ohm at 2.4 GHz
 
 * AMPLIFIER
+* Junction areas are those of the drawn 0.28 um strips, one contact wide, which the layout uses to keep
+* mid and drn small.
 * L = 0.18 um at both devices: the 0.15 um model gives gm*ro of 9 to 12 at ff against 33 to 38.
-xmcs mid gate vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.18 nf=52 ad=37.7 as=39.15 pd=275.08 ps=285.66    ; 1.58 mA at tt (4 times i_gain) at 6.1 uA/um, gm/ID 15.5; 52 fingers rather than 60, because its gate is most of the load on src
-xmcasc drn i_gain mid vss sky130_fd_pr__nfet_01v8 w=50 l=0.18 nf=20 ad=7.25 as=7.975 pd=60 ps=66    ; 30 uA/um, gm/ID 9.5, small drain junction and Cgd on drn
+xmcs mid gate vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.18 nf=52 ad=36.4 as=37.8 pd=274.56 ps=285.12    ; 1.58 mA at tt (4 times i_gain) at 6.1 uA/um, gm/ID 15.5; 52 fingers rather than 60, because its gate is most of the load on src
+xmcasc drn i_gain mid vss sky130_fd_pr__nfet_01v8 w=50 l=0.18 nf=20 ad=7 as=7.7 pd=55.6 ps=61.16    ; 30 uA/um, gm/ID 9.5, small drain junction and Cgd on drn
 xrl vdd drn vss sky130_fd_pr__res_high_po w=5.73 l=10    ; 640 Ohm at tt, drn at 0.79 V; 0.28 mA/um
 
 .ends gain

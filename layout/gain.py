@@ -77,14 +77,16 @@ def via3(x0, y0, x1, y1):
 
 # NFET
 def nfet(x0, y0, width, length, fingers, source_down=1.0, drain_pad=None, source_top=0.02,
-         source_w=0.26, bar_gap=0.3, drain_top=0.02):
+         source_w=0.26, bar_gap=0.3, drain_top=0.02, drain_bottom=0.02, source_li_top=0.02):
     """Fingers along x; sources (even strips) reach down in met1 by source_down,
     drains (odd strips) get a via to a met2 bar across the middle, gates join in
     a poly bar bar_gap over the diffusion with a met1 strap. With drain_pad, a drain
     strip is met1 only over that height round its via and li along the rest, which
     takes most of the strips' side coupling off the drain. source_top and source_w
-    shorten and narrow the sources' met1 under the gate strap; drain_top stops a
-    drain's li and contacts short of the gate bar. Returns the places to wire to."""
+    shorten and narrow the sources' met1 under the gate strap; drain_top and
+    drain_bottom stop a drain's li and contacts short of the ends of the diffusion,
+    and source_li_top does so for a source's li under the gate bar. Returns the
+    places to wire to."""
     pitch = length + SD
     x1 = x0 + fingers * pitch + SD
     y1 = y0 + width
@@ -108,9 +110,10 @@ def nfet(x0, y0, width, length, fingers, source_down=1.0, drain_pad=None, source
     for strip in range(fingers + 1):
         sx = x0 + strip * pitch
         c = sx + SD / 2
-        top = 0.02 if strip % 2 == 0 else drain_top
-        cuts(LICON, 0.17, 0.34, c - 0.085, y0 + 0.06, c + 0.085, y1 - top - 0.04)
-        rect(LI, c - 0.085, y0 + 0.02, c + 0.085, y1 - top)
+        top, bottom = (source_li_top, 0.02) if strip % 2 == 0 else (drain_top, drain_bottom)
+        cuts(LICON, 0.17, 0.34, c - 0.085, y0 + max(0.06, bottom + 0.08), c + 0.085,
+             y1 - max(0.06, top + 0.08))
+        rect(LI, c - 0.085, y0 + bottom, c + 0.085, y1 - top)
         if strip % 2 == 0:
             cuts(MCON, 0.17, 0.36, c - 0.085, y0 + 0.1, c + 0.085, y1 - source_top - 0.08)
             rect(M1, c - source_w / 2, y0 - source_down, c + source_w / 2, y1 - source_top)
@@ -183,15 +186,20 @@ cc = 45.0
 mim(0, 0, cc, inset=2.0)
 label(M3, "src", 1.0, 1.0)
 
-# The strips: drains in met1 only round their vias, 0.45 um, one contact and its via (M_cs's row
-# alone has 44 fF from mid to vss with its drains in full met1, 24 fF so); the sources' met1 narrowed
-# and stopped 0.6 um under the gate strap; the drains' li and contacts 0.4 um short of the gate bar;
-# the cascodes' gate bars 0.9 um up, since i_gain is an AC ground.
-PAD = 0.45
+# The strips: drains in met1 only round their vias, 0.32 um, one contact and its via (M_cs's row
+# alone has 44 fF from mid to vss with its drains in full met1, 24 fF so). The sources' met1 is
+# narrowed and stopped 0.6 um under the gate strap. The cascodes' drains stop 0.4 um short of the gate
+# bar, and their gate bars sit 0.9 um up, since i_gain is an AC ground.
+# M_cs's drains (and the replica's) carry li and contacts over their middle 2.8 um only, and its
+# sources' li stops level with their met1, which takes 5.9 fF off mid to vss and 1.0 fF off gate to
+# mid. The drains' ends then reach li through the diffusion, about 0.5 Ohm in series over M_cs's row
+# (under 1 mV at tt), which the capacitance-only extraction does not see.
+PAD = 0.32
 cs_y = 20.0
 rail_y = cs_y - 2.1
-mcs = nfet(49.0, cs_y, 5.0, 0.18, 52, source_down=2.0, drain_pad=PAD, source_top=0.6, source_w=0.23,
-           drain_top=0.4)
+CS_ROW = dict(source_down=2.0, drain_pad=PAD, source_top=0.6, source_w=0.23, source_li_top=0.6,
+              drain_top=1.2, drain_bottom=1.0)
+mcs = nfet(49.0, cs_y, 5.0, 0.18, 52, **CS_ROW)
 tap_rail(mcs["x0"], mcs["x1"], rail_y)
 label(M1, "vss", mcs["x0"] + 0.5, rail_y + 0.25)
 
@@ -241,8 +249,7 @@ rect(M1, rg_x, rg[1][3] - 0.1, rg_x + 0.95, gy0 + 0.1)
 
 # REPLICA, right of R_L, with its cascode above it
 rep_x = rl_x + 5.73 + 2.0
-mrep = nfet(rep_x, cs_y, 5.0, 0.18, 13, source_down=2.0, drain_pad=PAD, source_top=0.6, source_w=0.23,
-            drain_top=0.4)
+mrep = nfet(rep_x, cs_y, 5.0, 0.18, 13, **CS_ROW)
 tap_rail(mrep["x0"], mrep["x1"], rail_y)
 mrcasc = nfet(rep_x, casc_y, 2.5, 0.18, 5, source_down=1.2, drain_pad=PAD, bar_gap=0.9, drain_top=0.4)
 # vss: the two rails joined in met2 over R_L's lower end

@@ -32,7 +32,7 @@ xmx xdrain xtap vss vss sky130_fd_pr__nfet_01v8 w=80 l=2.4 nf=10 ad=11.6 as=13.9
 xrtop xdrain xtap vss sky130_fd_pr__res_high_po w=0.7 l=476 $ 0.79 of xrbottom, set with xpinj and xmx for the flattest Vov0 over the five corners and the seven crossings; 0.7 um wide to hold the ratio to 0.15%
 xrbottom xtap vss vss sky130_fd_pr__res_high_po w=0.7 l=600 $ about 2 uA, small against xmx
 xpinj xtap pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=8 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.48 uA, 0.11 V across xrtop at tt; more makes Vov0 fall at ff_hot, and 1.2/4 with xmx at 40/1.2 spread i_core by 1.8%
-xmr pcore xdrain vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=4 nf=2 ad=0.798 as=1.595 pd=6.08 ps=12.16 $ long for matching (0.7 mV), which also flattened Vov0; width puts tt, the lowest corner, 3 mV above the 0.165 V floor
+xmr pcore xdrain vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=4 nf=2 ad=0.798 as=1.595 pd=6.08 ps=12.16 $ long for matching (0.7 mV), which also flattened Vov0; width puts tt, the lowest corner, 2.3 mV above the 0.165 V floor
 xpc pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ 0.14 uA/um, gm/ID 15, so pcore leaves xmr 50 mV of saturation margin at ss_cold
 
 * SUPPLY-TRACKING BRANCH

@@ -404,18 +404,22 @@ Buffer
   loads. It would need about 1.7 times its gm to pass 0.95. A sink of 44 um (1.1 mA) gained 0.3%,
   and a follower of 80 or 120 um stayed within 1%, because its gate loads gb and drn more, so the
   follower stays at 60/0.25 um with 1 mA.
+- **The sink went from 20 to 15 fingers (0.75 mA)** to fund the tail's larger current (second
+  margin pass below). The follower passes a little less (0.15 dB of h2 at ss_hot on the schematic),
+  and h4 at ss_cold fell by about 1.8 dB.
 
 Margin at the slow, hot end
 ---------------------------
 
 We aimed at 60 mV of h2 at every corner with the core and the gain stage extracted, 55 mV with
 1.25 GHz input and 55 mV on the worst of 30 samples, to leave room for drawing the buffer, the bias
-and the macro. This revision reaches 53.4 mV at ss_hot, 50.9 mV there at 1.25 GHz and 51.6 mV on its
-worst sample (``signoff run signoff/doubler.toml``), so those three rows stand in
-``signoff/pending``. The rest of the margin is met: the fundamental rejection's worst sample is
-25.6 dB (at least 25), and the headroom rows hold on every sample.
+and the macro. The first pass reached 53.4 mV at ss_hot, 50.9 mV there at 1.25 GHz and 51.6 mV on
+its worst sample (``signoff run signoff/doubler.toml`` of revision c677ec6), so those three rows
+stood in ``signoff/pending`` until the second pass below. The rest of the margin was met: the
+fundamental rejection's worst sample was 25.6 dB (at least 25), and the headroom rows held on every
+sample.
 
-The model bench's fit of the same run shows where h2 goes at ss_hot:
+The model bench's fit of that run shows where h2 went at ss_hot:
 
 .. list-table::
    :header-rows: 1
@@ -469,9 +473,492 @@ Three attempts were made at the 60 mV, each recorded with its runs above or here
    in place of seven gave +0.11 and +0.14 dB at ss_hot and cost 0.27 and 0.93 dB at ff_hot
    (extracted). None was kept.
 
-So 60 mV at ss_hot needs more than the chain's levers give within the supply. What is left changes
-the architecture, for example the pair's body on its source in an isolated p-well (about +0.2 dB
-net, review D2) or a gain stage whose gate does not load src. Neither was tried in this revision.
+The first pass concluded that 60 mV at ss_hot needed more than the chain's levers give within the
+supply. Two of its premises did not hold. The estimate of 0.3 dB for 20% more tail assumed a wider
+pair at the same length, while a shorter pair of the same area keeps its Cgs, and the drawn gain
+stage had not been measured against its floor. The second pass below takes both.
+
+Margin, second pass
+-------------------
+
+The first pass left h2 at 53.4 mV at ss_hot with the core and the gain stage extracted, and its three
+attempts changed the circuit, not the drawing. In this pass we measured first where the drawing
+loses, then chose the circuit with every lever's figures, and redrew the gain stage and the core
+against the new schematics.
+
+Where the extracted figure goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The harmonics bench was run at ss_hot and tt without mismatch on four sets of netlists, with the
+layout keys of ``signoff/doubler.toml`` taken out one at a time in scratch copies of the
+configuration (``signoff sim CONFIG harmonics --corner C --samples 0``). The landed revision
+(c677ec6) and this one were run in the same session. Each dB figure is against every block
+schematic.
+
+.. list-table:: h2 at the output (mV), harmonics bench without mismatch
+   :header-rows: 1
+
+   * - netlists
+     - landed, ss_hot
+     - landed, tt
+     - this revision, ss_hot
+     - this revision, tt
+   * - every block schematic
+     - 60.42
+     - 81.97
+     - 67.53
+     - 88.63
+   * - core drawn, the rest schematic
+     - 58.77 (-0.24 dB)
+     - 80.33 (-0.18 dB)
+     - 66.45 (-0.14 dB)
+     - 87.66 (-0.10 dB)
+   * - gain stage drawn, the rest schematic
+     - 54.88 (-0.83 dB)
+     - 76.17 (-0.64 dB)
+     - 64.72 (-0.37 dB)
+     - 86.11 (-0.25 dB)
+   * - both drawn (the sign-off)
+     - 53.38 (-1.08 dB)
+     - 74.62 (-0.82 dB)
+     - 63.67 (-0.51 dB)
+     - 85.14 (-0.35 dB)
+
+The drawn gain stage now loses 0.37 dB against its schematic at ss_hot (budget 0.4 dB) and the core
+0.14 dB (budget 0.15 dB). The schematic of this revision carries the junction areas of the drawn
+0.28 um strips of the gain stage, so both columns compare like with like.
+
+Most of the loss of the landed drawing sat in the gain stage. We attributed it to its nodes by
+simulating the whole circuit with the gain stage as its own extracted netlist (``signoff extract
+signoff/gain.toml gain``) with one group of capacitors removed at a time, the core schematic
+(scratch configuration with the gain cell's schematic pointed at the edited netlist). The unedited
+netlist used this way gives the same 54.88 mV at ss_hot and 76.17 mV at tt as the layout key.
+
+.. list-table:: Landed gain stage, h2 at the output (mV) with one group removed
+   :header-rows: 1
+
+   * - gain stage netlist
+     - ss_hot
+     - tt
+   * - schematic
+     - 60.42
+     - 81.97
+   * - extracted, as drawn
+     - 54.88 (-0.84 dB)
+     - 76.17 (-0.64 dB)
+   * - without C_c's plate on src (32.7 fF)
+     - 55.56
+     - 76.76
+   * - without gate to src (172 fF)
+     - 54.74
+     - 75.89
+   * - without gate to vss (20.4 fF)
+     - 55.42
+     - 76.75
+   * - without gate to mid (6.7 fF)
+     - 55.67
+     - 77.21
+   * - without mid to vss (45.4 fF)
+     - 56.52
+     - 78.08
+   * - without drn's (drn to mid 8.8, to vss 3.6, to i_gain 1.4 fF)
+     - 56.64
+     - 77.82
+   * - without the replica's nets (24.9 fF)
+     - 55.21
+     - 76.55
+   * - without i_gain's (35 fF, decoupled by C_dec)
+     - 54.92
+     - 76.20
+   * - the schematic's devices with every extracted capacitor
+     - 54.30
+     - 75.47
+   * - the extracted devices with no capacitor
+     - 61.08
+     - 82.74
+
+- Per fF, drn is the costly node: drn to vss took about 0.33 mV/fF at ss_hot, drn to i_gain 0.4 and
+  drn to gate 0.6 (Miller), while drn to mid was nearly free. mid to vss came next.
+- Magic puts 172 fF between gate and src. It lies within C_c's own area and counts part of the MIM's
+  plate capacitance a second time. We kept it as a group of its own: removing it lowers h2 by
+  0.14 mV, because it acts as 4% more C_c. The floor below leaves it out.
+- The extracted junctions were slightly smaller than the schematic's (the cascode's perimeters
+  55.8 against 60 um), worth 0.6 mV in the drawing's favour.
+
+The floor is the extracted netlist with only C_c's plate and the device rows' own strip coupling
+left. The strips' part came from scratch cells, one for each device row drawn exactly as
+``layout/gain.py`` draws it with only its own sources joined, each extracted with ``signoff
+extract`` against a one-device schematic: 45.3 fF from mid to vss (44.0 of it in M_cs's row),
+12.7 fF from gate to vss, 5.4 fF from gate to mid and 8.6 fF from drn to mid. C_c's top-plate
+fringe (6.5 fF from gate to vss) and R_L's head (1.8 fF from drn to vss), measured alone, are
+intrinsic too.
+
+.. list-table:: Floor of the landed gain stage, h2 at the output (mV)
+   :header-rows: 1
+
+   * - netlist
+     - ss_hot
+     - tt
+   * - plate and strips
+     - 56.87 (-0.53 dB)
+     - 78.31 (-0.40 dB)
+   * - plate and strips, gate to src kept
+     - 57.02 (-0.50 dB)
+     - 78.59 (-0.37 dB)
+   * - strips only
+     - 57.58 (-0.42 dB)
+     - 78.92 (-0.33 dB)
+   * - plate, strips, C_c's fringe and R_L's head
+     - 56.06 (-0.65 dB)
+     - 77.44 (-0.49 dB)
+
+So the landed drawing stood 2.0 mV above its floor at ss_hot. Almost none of that was mid's wiring
+(the rows alone hold 45.3 of mid's 45.4 fF). It was drn's met3 run to a distant R_L and the gate's
+met3 run to R_g. The floor itself is set by the strips, so a redraw of the wiring alone could not
+reach 0.4 dB, and the strips had to change too.
+
+The sum
+~~~~~~~
+
+60 mV at ss_hot needed +1.01 dB over the landed 53.4 mV, the worst sample +0.55 dB, the band's top
++0.67 dB and the crossing ss_lowrc_hot +0.19 dB. We wrote the sum down before the redraw, each lever
+net of the capacitance it adds and of the current it takes from elsewhere. The circuit levers were
+measured on scratch copies of the tree with every block schematic (harmonics, no mismatch), the
+supply at tt with the same bench, and the drawn levers are estimates from the attribution above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - h2 at ss_hot
+     - supply at tt
+     - taken
+   * - pair of 120/0.46 um a side (55 um2) in place of 100/0.5 um (50 um2), with i_core 31% higher
+       to hold Vov0 (E3)
+     - +1.07 dB (60.4 to 68.4 mV)
+     - +0.63 mA
+     - yes
+   * - follower's sink of 15 fingers (0.75 mA) in place of 20 (1 mA), to fund the tail
+     - -0.15 dB (60.4 to 59.4 mV)
+     - -0.25 mA
+     - yes
+   * - the two together
+     - +0.92 dB (60.4 to 67.2 mV)
+     - +0.39 mA (5.70 mA, 5.86 mA on the worst of 30 samples)
+     - yes
+   * - gain stage redrawn to within 0.4 dB of its schematic (0.83 dB before)
+     - about +0.43 dB (estimate)
+     - none
+     - yes
+   * - core redrawn, src's wiring (0.24 dB before)
+     - up to +0.1 dB (estimate)
+     - none
+     - yes
+   * - M_cs at 0.15 um under its 0.18 um cascode (E2, E6)
+     - +0.25 dB with its W/L held, -0.1 dB with its replica's area held
+     - none
+     - no
+   * - R_b of 6.2 kOhm in place of 4.1 kOhm (E5)
+     - +0.08 dB
+     - none
+     - no
+
+The taken levers add to about +1.4 dB, so the 53.4 mV at ss_hot was to become about 62.5 mV, the
+worst sample about 60 mV, the band's top about 60 mV and ss_lowrc_hot about 57 mV (estimates). The
+runs then gave 63.7 mV at ss_hot, 61.8 mV on the worst sample, 60.9 mV at the band's top and 58.9 mV at ss_lowrc_hot (results below).
+
+- **More tail at the same pair area.** At ss_hot src is bound by its capacitance (src at 0.64 of its
+  DC level at 2.4 GHz), so h2 there follows the tail current over src's capacitance. A shorter, wider
+  pair of the same gate area takes more current for the same Vov0 and keeps its Cgs. Four pairs were
+  run with i_core scaled by their W/L, each with the same tail units. 116/0.46 um gave +0.95 dB for
+  0.55 mA, 109/0.46 um +0.67 dB for 0.42 mA, and 116/0.47 um +0.79 dB for 0.27 mA with the sink at
+  16 fingers. The pair's area is held by the rejection (E9): on the pair_lod bench over 30 samples at
+  tt, sigma(dVt) is 0.622 mV at 50 um2, 0.603 at 53.4, 0.591 at 55.2 and 0.581 at 57 um2 a side, so
+  55 um2 is the least area that keeps 0.60 mV with some room. 120/0.46 um gives 0.591 mV.
+- **The tail's headroom (E8).** The 31% more current goes through the same 36 units, whose Vdsat
+  rises with it. On the pair_dc bench with a reference unit held at src and i_core, the lowest margin
+  is 74.6 mV nominal and 67.2 mV on the worst of 30 samples, both at ss_cold with code 7 (the new
+  rows ``tail_headroom`` and ``tail_headroom_mismatch``). The square-law estimate of the review
+  (about 30 mV) was pessimistic, because the model's Vdsat at gm/ID 14 is about 0.1 V there.
+- **Funding.** The supply at tt must stay at most 6 mA on every sample. The follower's sink gives the
+  best trade: 0.25 mA at tt for 0.15 dB at ss_hot, since the follower is held by out's load, not by
+  its current. It costs h4 about 1.8 dB at ss_cold (31.3 dB nominal on the schematic, against the
+  25 dB row). 17 fingers gave 0.15 mA for 0.07 dB.
+- **M_cs at 0.15 um (E2, E6) was not taken.** The stage went to L = 0.18 um when both devices were at
+  0.15 um, because the 0.15 um model gives gm*ro of 9 to 12 at ff against 33 to 38 at 0.18 um, and the
+  gain fell to 7.95 at ff_hot (gain stage entries above). M_cs alone at 0.15 um under the 0.18 um
+  cascode was run on the schematic of this revision in two forms, with the headroom bench's
+  reference device at M_cs's length. With M_cs's W/L held (replica area down 31%) it gave +0.25 dB
+  at ss_hot and +0.27 dB at ss_lowrc_hot, but -0.6 dB at tt, -1.4 dB at ff_hot and -1.9 dB at
+  ff_cold, and the gain at ff_hot_1v62 fell to 7.82, under its floor of 8. With the replica's area
+  held (M_cs at 312/0.15 um) it gave -0.1 dB at ss_hot and -2.0 to -2.2 dB at the fast corners. The
+  current spread stayed under 2.5% in both (2.19% and 1.85%, gain_stage over 30 samples at tt).
+- **R_b of 6.2 kOhm (E5) was not taken.** It gave +0.08 to +0.11 dB at every corner and at
+  ss_lowrc_hot (schematic). It lengthens the output's relaxation by about half, which the 20 ns of
+  settling and the harmonic fit would have to take (D7), and the sum closes without it. The longer
+  relaxation was not measured.
+
+Commands: ``signoff sim CONFIG harmonics pair_dc --corner C --samples 0`` on scratch copies with
+``--schematic`` or with the layout keys removed; ``signoff sim CONFIG harmonics --corner tt
+--samples 30`` for the supply over mismatch; ``signoff sim signoff/doubler.toml pair_lod --corner tt
+--samples 30`` for sigma(dVt) with the pair's geometry changed in ``layout/core.py``; for M_cs and
+R_b, ``harmonics gain_ac`` at the five corners and the ff crossings of ``runs/crossings.toml``, and
+``gain_stage`` over 30 samples at tt.
+
+The taken circuit (pair, tail and sink together) against the landed one, every block schematic,
+harmonics without mismatch (mV), both with the gain stage's junctions of 0.29 um strips as they stood
+before the redraw:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - landed
+     - pair, tail and sink
+   * - tt
+     - 82.0
+     - 88.2
+   * - ss_cold
+     - 82.9
+     - 83.8
+   * - ss_hot
+     - 60.4
+     - 67.2
+   * - ff_cold
+     - 100.4
+     - 103.1
+   * - ff_hot
+     - 75.6
+     - 85.3
+   * - ff_hot_1v62
+     - 62.2
+     - 70.4
+   * - ff_highrc_cold
+     - 113.0
+     - 114.2
+   * - ff_highrc_hot
+     - 82.5
+     - 92.1
+   * - ss_lowrc_hot
+     - 53.8
+     - 61.2
+
+h4 falls with the smaller sink and the larger pair: at ff_highrc_cold it is 29.4 dB under h2 and at
+ss_cold 31.3 dB (33.3 and 34.0 dB before), against the 25 dB row.
+
+The redraw
+~~~~~~~~~~
+
+**Gain stage.** ``layout/gain.py`` was redrawn against the attribution, and then the strips
+themselves, since they set the floor:
+
+- Drain strips carry met1 only over a 0.45 um pad round their via, with li along the rest. That
+  alone took M_cs's row from 44 to about 24 fF of mid to vss.
+- Every strip is 0.28 um wide, one contact and its spacing to the gates (0.29 um before). The
+  schematic carries the same junction areas.
+- Sources' met1 is 0.23 um wide and stops 0.6 um under the gate strap. The drains' li and contacts
+  stop 0.4 um short of the gate bar, so the top of each drain is reached through the diffusion. The
+  extraction is capacitance only and does not see that resistance, which we estimate at well under
+  1 Ohm for the row. The trim is worth 0.13 mV at ss_hot.
+- R_L stands upright beside M_cs with its drn head level with the cascode's drain bar, so drn is a
+  few um of met2 (it was about 21 um of met3). R_g sits under the gate's via stack beside C_c, so the
+  gate stays short, and bias_cs takes the long way round.
+- mid rises past the end of M_cs's row, clear of its gate strap. The cascode's gate bar is 0.9 um
+  above its row, since i_gain is an AC ground, and the drain bars are 0.3 um wide.
+- C_dec sits under M_cs, level with C_c, and C_c's met4 stays 2 um inside its plate.
+
+We kept M_cs and the cascode in separate rows. On the extracted netlist, sharing mid's diffusion and
+dropping mid's wiring with drn kept small gave 64.86 against 64.22 mV, but M_cs's 52 fingers of 5 um
+do not stack with the cascode's 20 of 2.5 um. With drn's junction at a full-width stack's (36.4 um2)
+h2 fell to 49.9 mV (-2.6 dB), because drn's pole is the costly one.
+
+The steps, each measured as the gain stage drawn alone at ss_hot against 67.53 mV on the schematic
+(every step passed ``signoff run signoff/gain.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - h2 (mV)
+   * - first redraw: drn in met2 to an upright R_L, R_g under the gate's via stack, drain pads
+     - 63.68
+   * - sources' met1 narrowed and stopped short, cascode's gate bar raised
+     - 63.81
+   * - 0.28 um strips
+     - 64.01
+   * - one mid riser, past M_cs's end
+     - 64.09
+   * - the drains' li and contacts stopped short of the gate bars
+     - 64.23
+   * - 0.45 um drain pads, C_dec under M_cs, 0.3 um drain bars, C_c's met4 inset
+     - 64.32
+   * - 0.32 um drain pads, the least that holds the contact and the via
+     - 64.36
+   * - M_cs's and the replica's drains with li and contacts over their middle 2.8 um only
+     - 64.70
+   * - their sources' li stopped level with their met1
+     - 64.72
+
+The last two steps took mid to vss from 23.4 to 16.9 fF and gate to mid from 4.1 to 3.0 fF. The
+ends of each drain now reach the li through the diffusion, about 0.5 Ohm in series over M_cs's row
+and under 1 mV of drop at tt (estimate from the kit's sheet resistances), which a capacitance-only
+extraction does not see. We did not do the same to the cascode's drains: it gained 0.08 to 0.11 mV
+more but put an estimated 1.5 to 3 Ohm in drn's path, which would cost cascode headroom unseen.
+A drain bar below the diffusion (64.11 mV, mid to vss up to 27 fF), a drain bar in met3 and a
+higher gate bar on M_cs were tried and not kept.
+
+The largest extracted capacitances now are 151 fF from gate to src (the MIM counted a second time),
+35 fF from i_gain to vss (decoupled by C_dec), 32.6 fF of C_c's plate on src, 18.3 fF from gate to
+vss, 16.9 fF from mid to vss, 4.6 fF from drn to mid, 3.0 fF from gate to mid and 2.0 fF from drn to
+vss, of which R_L's head holds 1.8 fF. The block is 94.9 by 45.3 um (4298 um2, 4827 um2 before).
+The fault ``gain_load_width`` still gives -26.8 mV of cascode headroom at ff_hot.
+
+**Core.** ``layout/core.py`` draws the new pair from the same script with the pair's length and
+width changed, and its straps moved for the taller row:
+
+- The met2 straps over the pair are vdd, src and vdd, symmetric about the row's middle, with one
+  0.5 um src strap. The tail's i_core bar and line now run under the tail row, away from the pair,
+  and the top of the tail carries no src metal.
+- Two met3 src straps of 0.8 um replace the four of 1 um. Each continues over the pair's upper ring as
+  it does below the lo_n line, so it crosses lo_p and lo_n alike.
+- src's wiring went from 71.6 to 57.0 fF (``signoff extract signoff/core.toml core``), most of what
+  is left being the devices' own li strips. At ss_hot each fF from src to a supply costs about
+  0.018 mV of h2 and each fF from src to i_core about 0.058 mV, because it feeds back through the
+  tail's gates.
+- **The first drawing of the wider pair put 36 dB of systematic leak on h1.** With the core drawn
+  alone the nominal rejection fell from 94.6 dB (schematic) to 58.2 dB at ss_hot. The straps were
+  still centred for the 5 um row, so lo_n had 0.80 fF more to vdd than lo_p, 0.10 fF more to src,
+  and 16 aF to i_core, which modulates the tail. On edited extracted netlists each alone held h1 at
+  71 to 74 dB under h2, and 0.1 fF of imbalance to src costs about 72.5 dB. After the changes lo_p
+  and lo_n agree within 0.012 fF to src and 0.002 fF to vss, lo_n has no coupling to i_core, and the
+  core drawn alone gives 94.5 dB at ss_hot.
+- The area is 1271 um2 against 1300 um2. The pair_lod row stays at 0 mV at every corner, and
+  ``write_lod`` now takes each finger's junctions from PAIR_W and the strip width.
+- DRC found three faults on the way (licon.8 at the moved i_core bar, mcon.2 where ``cuts`` centred
+  an array off the grid, met3.2 at the new straps' ends), each mended in the script.
+
+The tail law
+~~~~~~~~~~~~
+
+With the pair's length fixed, the tail law was retuned once on the pair_dc bench at the five
+corners and the seven crossings (``signoff sim signoff/doubler.toml pair_dc --samples 0`` and
+``signoff sim runs/crossings.toml pair_dc --samples 0`` on scratch copies of the bias). The bench's
+threshold reference is now one finger of the new pair (6 by 0.46 um), which moved Vov0 by -1.2 to
++0.3 mV. Vov0 at code 4 (mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - tail law
+     - tt
+     - ss_hot
+     - ff_hot
+     - ss_lowrc_hot
+     - ff_highrc_hot
+     - spread
+   * - as landed (xmr 5.5 um, xrtop 476 um, xpinj 2.4/8 um)
+     - 167.3
+     - 169.4
+     - 168.2
+     - 186.1
+     - 151.9
+     - 34.3
+   * - xmr 3.0 um, xrtop 700 um
+     - 169.3
+     - 170.0
+     - 167.0
+     - 181.4
+     - 156.0
+     - 25.5
+   * - xmr 4.0 um, xrtop 600 um, xpinj 2.0 um
+     - 179.8
+     - 181.5
+     - 181.1
+     - 197.2
+     - 165.6
+     - 31.6
+   * - an ideal 12.5 uA feed into xmx, xmr 4.0 um, xrtop 440 um
+     - 165.4
+     - 174.4
+     - 163.2
+     - 172.4
+     - 165.2
+     - 11.7
+
+About 20 sizings were run (xmr 2.5 to 6.3 um, xrtop 330 to 700 um, xpinj 1.2 to 4.8 um). A smaller
+xmr with a longer xrtop narrows the spread to about 26 mV and lowers ss_lowrc_hot by 2 to 5 mV, but
+leaves ff_highrc_hot 14 mV under tt. The only sizing that kept every corner and crossing at or above
+0.165 V raised tt to 0.180 V, and the supply at tt to 6.03 mA on the extracted core and gain stage.
+An ideal feed, which follows neither R, Vt, supply nor temperature, stands for the best any new feed
+could do: over 6, 12.5 and 25 uA and several divider ratios ss_hot stayed 7 to 14 mV above ff_hot,
+because the law tracks the process (ss against ff at one temperature), and the condition for a new
+feed allows 5 mV. So the law is unchanged, and the crossing ss_lowrc_hot is closed by margin alone
+(58.9 mV, ``doc/crossings.rst``). The same runs found the trim's code 0 at the edge of the pair's
+linear range at ff_highrc_hot (0.200 V), as on the landed revision, which is listed.
+
+Results and mismatch
+~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/doubler.toml`` of this revision ends SIGNOFF PASS, with every margin row met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bound
+     - landed
+     - this revision
+   * - h2 at the output, every corner (ss_hot)
+     - at least 60 mV
+     - 53.4 mV
+     - 63.7 mV
+   * - h2 with 1.25 GHz input (ss_hot)
+     - at least 55 mV
+     - 50.9 mV
+     - 60.9 mV
+   * - h2, worst of 30 samples (ss_hot)
+     - at least 55 mV
+     - 51.6 mV
+     - 61.8 mV
+   * - fundamental rejection, worst of 30 samples (ss_hot)
+     - at least 25 dB
+     - 25.6 dB
+     - 25.5 dB
+   * - supply at tt, worst of 30 samples
+     - at most 6 mA
+     - 5.46 mA
+     - 5.88 mA
+   * - tail's margin, worst of 30 samples at codes 0 and 7 (ss_cold, code 7)
+     - at least 50 mV
+     - no row
+     - 67.7 mV
+   * - sigma/mean of M_cs's current, 30 samples at tt
+     - at most 2.5%
+     - 2.18%
+     - 2.37%
+   * - h2 at ss_lowrc_hot (``make crossings``)
+     - at least 50 mV
+     - 48.9 mV
+     - 58.9 mV
+
+The sum's estimate for ss_hot was 62.5 mV and the run gives 63.7 mV, because the core and the gain
+stage came out under their budgets (0.14 and 0.37 dB).
+
+- **The worst rejection sample.** The fundamental rejection's worst sample is sample 28 at ss_hot,
+  25.5 dB. A scratch bench sweeps the differential LO input of the whole circuit at DC (core and
+  gain stage extracted) and takes the input at which src is lowest as the pair's input-referred
+  offset, threshold and beta together. Over the same 30 samples at ss_hot it gives sigma 0.69 mV,
+  and sample 28 has the largest offset of the set, +1.77 mV (2.6 sigma). The model's limit there is
+  2.66 mV for 22 dB. The netlist was not reordered, and the draws are those of the extracted core of
+  this revision.
+- **The spread of M_cs's current rose from 2.18 to 2.37%** with the same replica, because the
+  redrawn stage's devices are drawn again in a new order and the 30 samples are a new set. The
+  30-sample figure scatters by about 0.3% (gain stage entries above).
+- **The settling check was run again** (``make settling``, 30 samples at ss_hot, 20 against 50 ns).
+  h2 agrees within 0.008 dB and h4 within 0.06 dB. The fundamental rejection misses its 0.5 dB
+  bound on three samples, all at 68 to 75 dB (worst 0.98 dB, sample 12), while the 24 samples under
+  50 dB agree within 0.05 dB. h3 misses by up to 19.8 dB on samples 95 to 110 dB under h2, as
+  before. No run was made to show which of the two is nearer the true value on those samples.
 
 Error model
 -----------
@@ -555,57 +1042,57 @@ extracted):
      - beta (%)
    * - tt
      - 0.188
-     - 0.258
-     - 75.36
-     - 74.62
-     - 0.09
-     - 0.146
-     - 0.96
-     - 2.93
-     - 1.72
+     - 0.260
+     - 86.28
+     - 85.14
+     - 0.12
+     - 0.155
+     - 1.02
+     - 3.10
+     - 1.83
    * - ss_cold
-     - 0.208
-     - 0.300
-     - 76.96
-     - 76.36
-     - 0.07
-     - 0.133
-     - 0.87
-     - 2.98
-     - 1.56
-   * - ss_hot
-     - 0.174
-     - 0.246
-     - 53.86
-     - 53.38
-     - 0.08
-     - 0.136
-     - 0.90
-     - 2.48
-     - 1.60
-   * - ff_cold
-     - 0.207
-     - 0.279
-     - 94.09
-     - 93.45
-     - 0.06
-     - 0.146
-     - 0.96
-     - 3.27
-     - 1.72
-   * - ff_hot
-     - 0.173
-     - 0.241
-     - 68.60
-     - 67.72
+     - 0.210
+     - 0.309
+     - 82.68
+     - 81.63
      - 0.11
-     - 0.152
-     - 1.00
-     - 2.77
-     - 1.79
+     - 0.135
+     - 0.89
+     - 3.07
+     - 1.59
+   * - ss_hot
+     - 0.172
+     - 0.247
+     - 64.65
+     - 63.67
+     - 0.13
+     - 0.148
+     - 0.98
+     - 2.66
+     - 1.75
+   * - ff_cold
+     - 0.212
+     - 0.285
+     - 101.38
+     - 100.67
+     - 0.06
+     - 0.149
+     - 0.98
+     - 3.41
+     - 1.75
+   * - ff_hot
+     - 0.171
+     - 0.243
+     - 82.91
+     - 81.36
+     - 0.16
+     - 0.167
+     - 1.10
+     - 2.98
+     - 1.97
 
 The last four columns are the imbalance limits, each error alone. The input must be balanced to
-about 0.13 dB and 0.87 degrees for 22 dB of rejection, so the LO source, not the pair, sets the
+about 0.14 dB and 0.89 degrees for 22 dB of rejection, so the LO source, not the pair, sets the
 rejection once the LO line is unbalanced. Each corner's run takes 30 to 40 s on one core.
 
 - **The first term of the series was 0.5 to 0.8 dB low.** The bench prints h2 from

@@ -45,8 +45,8 @@ Findings of the first review
      - The kit's width and length factors make sigma(dVt) larger than planned, and ss_hot gives
        1.2 GHz more gain than 2.4 GHz, so the worst of 30 samples reaches 22.1 dB.
      - erodes the h1 margin
-     - Pair of 100 um by 0.5 um a side, 50 um2. L = 0.6 um would give 60 um2 but put the source pole
-       at 2.9 GHz, which cost 2.3 dB of h2.
+     - Pair of 100 um by 0.5 um a side, 50 um2, in the first cut; L = 0.6 um would have put the
+       source pole at 2.9 GHz, which cost 2.3 dB of h2. Now 120 um by 0.46 um, 55 um2 (E3, E9).
      - row ``fundamental_rejection`` over 30 samples at every corner; row ``pair_offset_sigma``
        (sigma of the pair's threshold difference over 30 samples)
    * - R5
@@ -145,8 +145,8 @@ another configuration is named.
        extraction or for C_c's met3 plate, which the MIM model leaves out.
      - h2_output and h2_flatness on the extracted layout
      - Follower at 60/0.25 um and the gain stage and bias changes above. The schematic gives at
-       least 60.4 mV at every corner (``signoff sim signoff/doubler.toml harmonics --schematic``),
-       the guard run 55.4 mV (``make guard``) and the extracted core and gain stage 53.4 mV
+       least 67.5 mV at every corner (``signoff sim signoff/doubler.toml harmonics --schematic``),
+       the guard run 62.0 mV (``make guard``) and the extracted core and gain stage 63.7 mV
        (``signoff run signoff/doubler.toml``), each worst at ss_hot, on this revision.
      - ``make guard`` (recorded in the README); rows ``h2_output`` and ``h2_flatness`` with core
        and gain extracted
@@ -188,13 +188,13 @@ concern blocks that are not drawn yet.
        the band's top, and 45.9 mV at the crossing ss_lowrc_hot.
      - the main figure fails on a slow, hot part
      - A gain stage with a quarter-size replica and a narrower M_cs, a higher cascode lift, and a
-       tail law that cancels part of the resistor term. The margin rows are not met: h2 at ss_hot
-       is 53.4 mV, and the analysis with three attempts (design notes, "Margin at the slow, hot
-       end") shows the chain at its optimum within the 6 mA supply.
+       tail law that cancels part of the resistor term left h2 at 53.4 mV at ss_hot. The second
+       pass (E1 to E9) met the margin rows: 63.7 mV at ss_hot, 61.8 mV on the worst sample,
+       60.9 mV at 1.25 GHz and 58.9 mV at ss_lowrc_hot.
      - rows ``h2_output_margin`` (60 mV), ``h2_band_top`` (55 mV at 1.25 GHz),
        ``h2_output_mismatch_margin`` (55 mV, 30 samples) and ``fundamental_rejection_margin``
-       (25 dB, 30 samples) at every corner; the first three stand in ``signoff/pending`` with their
-       best figures. ``make crossings`` (``doc/crossings.rst``), ss_lowrc_hot in ``signoff/pending``.
+       (25 dB, 30 samples) at every corner; ``make crossings`` (``doc/crossings.rst``), 7 of 7 at least
+       50 mV.
    * - D2
      - Above the source pole the pair's body on its source gives about 0.2 dB and costs about 1 dB
        of rejection, and Magic would overstate the gain.
@@ -237,6 +237,88 @@ concern blocks that are not drawn yet.
        settling`` (30 samples at ss_hot, 20 against 50 ns, recorded in the design notes, h3 outside
        its 0.5 dB bound); the run-time ratios in the design notes
 
+Findings of the review of the first margin pass
+-----------------------------------------------
+
+The landed design after the first margin pass was reviewed from its own clean-clone run, from
+harmonics runs on scratch copies with the layout keys taken out one at a time, and from a reading of
+the plan for the second pass against the netlists, the extracted gain stage and the model's fits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The drawn gain stage cost 0.83 dB of h2 at ss_hot, more than any circuit lever of the first
+       pass gave.
+     - the margin for the buffer and the macro is lost in the drawing
+     - The loss attributed to its nodes, its floor measured, and the stage redrawn: drn short in
+       met2 to an upright R_L, drain strips with met1 only at their vias, 0.28 um strips.
+       The drawn stage now loses 0.37 dB at ss_hot (budget 0.4 dB) and the redrawn core 0.14 dB (budget 0.15 dB).
+     - the four-way comparison at ss_hot and tt for the landed revision and this one, the
+       attribution and the floor (design notes, "Margin, second pass"); rows ``h2_output_margin``
+       and ``gain_stage_2g4`` of ``signoff/gain.toml``
+   * - E2
+     - M_cs alone at 0.15 um under its 0.18 um cascode was not tried.
+     - a lever not tried
+     - Tried on the schematic at the five corners and the ff crossings in two forms, and not taken:
+       -0.6 to -2.2 dB at tt and the fast corners, and a gain of 7.82 at ff_hot_1v62.
+     - the recorded runs (design notes, "Margin, second pass")
+   * - E3
+     - The source node is bound by its capacitance at 2.4 GHz, so more tail at the same pair area
+       buys more than a wider pair.
+     - margin left on the table
+     - Pair of 120/0.46 um a side with i_core 31% higher, funded by the follower's sink at
+       0.75 mA: +0.92 dB at ss_hot on the schematic for 0.39 mA at tt.
+     - rows ``h2_output_margin``, ``supply_current_mismatch``, ``tail_headroom_mismatch`` and
+       ``fundamental_rejection_margin``
+   * - E4
+     - The crossing ss_lowrc_hot gave 48.9 mV.
+     - the main figure fails on a slow, hot part with low resistors
+     - Closed by margin alone (E7). 58.9 mV at ss_lowrc_hot.
+     - ``make crossings`` (``doc/crossings.rst``)
+   * - E5
+     - The plan's own sum did not reach 60 mV, and part of the drawn loss is not wiring.
+     - work aimed at a sum that cannot close
+     - The floor measured before the redraw, the sum written net of capacitance and current, and
+       R_b's lever measured (+0.08 dB at ss_hot) and not taken.
+     - the floor table and the sum (design notes, "Margin, second pass"); the margin rows
+   * - E6
+     - M_cs at 0.15 um fails the stage-current spread with its area shrunk and risks ff_hot.
+     - a lever that fails a row as measured
+     - Run with the replica's area held and the headroom bench's reference at M_cs's length; the
+       fast corners lost 2.0 to 2.2 dB, so the stage stays at 0.18 um (the design notes give why).
+     - the recorded runs, with gain_stage over 30 samples at tt (2.19% and 1.85%)
+   * - E7
+     - A tail feed that follows neither R nor Vt keeps the process term, and would put ss_hot over
+       0.170 V once ff_hot holds 0.165 V.
+     - a crossing fix that breaks a row
+     - About 20 retunes of the present law and an ideal feed as an upper bound were run at the five
+       corners and the seven crossings. No feed met the condition (ss_hot stays 7 to 14 mV over
+       ff_hot), and no retune kept every corner and crossing over 0.165 V within the supply, so the
+       law is unchanged and the crossing is closed by margin alone.
+     - pair_dc at the five corners and the seven crossings (design notes); rows ``pair_overdrive``
+       and ``trim_ends_h2``; ``make crossings``
+   * - E8
+     - More tail current eats the tail's headroom, which no row watched.
+     - a tail in triode on a cold sample
+     - A reference unit held at src and i_core on the pair_dc bench. The lowest margin is 74.6 mV
+       nominal and 67.2 mV on the worst sample, at ss_cold with code 7.
+     - rows ``tail_headroom`` (every corner) and ``tail_headroom_mismatch`` (30 samples, the five
+       corners, codes 0 and 7), each at least 50 mV
+   * - E9
+     - The 25 dB rejection rests on one set of draws.
+     - a row that passes or fails with the draw
+     - Pair budgeted at 2.9 sigma: 55 um2 a side for sigma(dVt) of 0.59 mV. The netlist was not
+       reordered. The worst rejection sample, 25.5 dB at ss_hot, carries the largest input-referred offset of the set (1.77 mV, 2.6 sigma).
+     - row ``pair_offset_sigma`` at 0.60 mV; row ``fundamental_rejection_margin``; the worst
+       sample's offset (design notes)
+
 Changes after the reviews
 -------------------------
 
@@ -245,7 +327,7 @@ The design departs from the plan in these places. They have had no review of the
 - The tail trim switches sit in the gate lines of the switched units, not in series with their
   drains. The source node sits only 0.18 to 0.29 V above ground, and a series switch would take
   20 to 30 mV of it.
-- The pair is 0.5 um long (50 um2 a side), see R4.
+- The pair is 120 um by 0.46 um a side (55 um2), with 31% more tail than at 0.5 um, see E3 and E9.
 - The gain stage runs at 1.58 mA with M_cs at 260/0.18 um, a replica of a quarter of M_cs,
   R_L = 640 Ohm, a cascode of 50 um and C_c of 4 pF with R_g of 0.57 kOhm. Its reference current
   has three parts: constant gm, a copy of the tail branch's law built apart from it, and
@@ -254,4 +336,4 @@ The design departs from the plan in these places. They have had no review of the
 - The tail branch feeds a constant-gm current into its divider's tap (xpinj), which cancels part of
   Vov0's rise at low resistors.
 - The follower is an nfet_01v8 of 60/0.25 um in an isolated p-well with C_b of 0.97 pF and R_b of
-  4.1 kOhm.
+  4.1 kOhm, and its sink runs at 0.75 mA to fund the tail.

@@ -15,9 +15,9 @@ A filterless frequency doubler for the LO of a 2.4 GHz transceiver, on SKY130. I
 
 | block | file | contents |
 |---|---|---|
-| core | `blocks/core.spice`, `layout/core.py` | pair of 2 x 100 um / 0.5 um in one row of quarters ordered ABBA BAAB with abutted dummies, tail of 32 fixed and 7 switched units with its two-unit reference in the middle of the array; drawn |
+| core | `blocks/core.spice`, `layout/core.py` | pair of 2 x 120 um / 0.46 um in one row of quarters ordered ABBA BAAB with abutted dummies, tail of 32 fixed and 7 switched units with its two-unit reference in the middle of the array; drawn |
 | gain | `blocks/gain.spice`, `layout/gain.py` | C_c of 4 pF with R_g of 0.57 kOhm, M_cs (260 um / 0.18 um, 1.58 mA) under a cascode, R_L of 640 Ohm, replicas of a quarter of M_cs and M_casc built of their own fingers; drawn |
-| buffer | `blocks/buffer.spice` | C_b of 0.97 pF with R_b of 4.1 kOhm, nfet follower (60 um / 0.25 um) in an isolated p-well with its body on its source, sink, level replica |
+| buffer | `blocks/buffer.spice` | C_b of 0.97 pF with R_b of 4.1 kOhm, nfet follower (60 um / 0.25 um) in an isolated p-well with its body on its source, sink of 0.75 mA, level replica |
 | bias | `blocks/bias.spice` | beta multiplier at L = 4 um with res_high_po and its start-up, threshold-referenced tail branch with part of its resistor term cancelled, a supply-tracking (vdd - Vsg)/R branch and a copy of the tail law for the gain stage, outputs, power-down switches |
 | control | `rtl/control.sv`, `tb/`, `flow/control/` | thermometer decode of trim, every output off while pd is high; synthesised to sky130_fd_sc_hd, checked in Icarus and taken through the stock OpenROAD flow |
 | doubler | `blocks/doubler.spice` | the five blocks and the estimated wire loads of the nets between them |
@@ -28,76 +28,78 @@ Transistor sizes start from gm/ID tables made in ngspice on the kit (`make gmid`
 
 ![gain stage](doc/layout_gain.png)
 
-`make layout` draws both blocks and renders these pictures (`layout/render.py`). The core is 48 by 26 um, with the pair's row on top and the tail's array below it. The gain stage is 96 by 50 um, with C_c on the left beside M_cs.
+`make layout` draws both blocks and renders these pictures (`layout/render.py`). The core covers 1271 um2, with the pair's row on top and the tail's array below it. The gain stage is 95 by 45 um, with C_c on the left beside M_cs, the cascode over the end of M_cs's row and R_L upright beside it.
 
 ## Results
 
-The figures below come from `signoff run signoff/doubler.toml` on this revision, the same run that the datasheet is made from. The core and the gain stage are simulated from their extracted layouts (capacitance only), and the bias, the buffer and the control logic from their schematics, with junction areas and estimated loads for the wires between blocks. signoff's own table labels these rows "on the schematic" because part of the circuit is still schematic. Rejection rows and the mismatch rows are the worst of 30 fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C), ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C). Every row of the specification is met. The run ends SIGNOFF OPEN, not signed off, because three of the design's own margin rows miss at ss_hot and stand on the pending list.
+The figures below come from `signoff run signoff/doubler.toml` on this revision, the same run that the datasheet is made from. The core and the gain stage are simulated from their extracted layouts (capacitance only), and the bias, the buffer and the control logic from their schematics, with junction areas and estimated loads for the wires between blocks. signoff's own table labels these rows "on the schematic" because part of the circuit is still schematic. Rejection rows and the mismatch rows are the worst of 30 fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C), ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and C). Every row of the specification and every row of the design's own is met, and the run ends SIGNOFF PASS.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| second harmonic at the output, tt | at least 50 mV | 74.6 mV | tt | met |
-| second harmonic at the output, every corner | at least 50 mV | 53.4 mV | ss_hot | met |
-| fundamental rejection | at least 22 dB | 25.6 dB | ss_hot | met |
-| third harmonic rejection | at least 25 dB | 56.4 dB | ss_cold | met |
-| fourth harmonic rejection | at least 25 dB | 34.7 dB | ss_cold | met |
-| h2 window over 0.8 to 1.25 GHz | at most 6 dB | 3.3 dB | ss_hot | met |
+| second harmonic at the output, tt | at least 50 mV | 85.1 mV | tt | met |
+| second harmonic at the output, every corner | at least 50 mV | 63.7 mV | ss_hot | met |
+| fundamental rejection | at least 22 dB | 25.5 dB | ss_hot | met |
+| third harmonic rejection | at least 25 dB | 52.6 dB | ss_cold | met |
+| fourth harmonic rejection | at least 25 dB | 31.1 dB | ss_cold | met |
+| h2 window over 0.8 to 1.25 GHz | at most 6 dB | 2.9 dB | ss_hot | met |
 | bias settling after a 1 us ramp and after pd | at most 1 us | 0.56 us | ss_cold | met |
-| supply current, tt | at most 6 mA | 5.31 mA | tt | met |
-| model against the transistors, h2 | at most 1.5 dB | 0.11 dB | ff_hot | met (model) |
-| phase-noise floor at 10 MHz (stretch) | at most -135 dBc/Hz | -130.3 dBc/Hz | ss_hot | missed (stretch) |
+| supply current, tt | at most 6 mA | 5.70 mA | tt | met |
+| model against the transistors, h2 | at most 1.5 dB | 0.16 dB | ff_hot | met (model) |
+| phase-noise floor at 10 MHz (stretch) | at most -135 dBc/Hz | -131.6 dBc/Hz | ss_hot | missed (stretch) |
 | control logic testbench failures | 0 | 0 | RTL and gate netlist | met |
 | unknown outputs in the power-up test | 0 | 0 | RTL and gate netlist | met |
 | worst slack, slow corner, 5% derate | at least 0 ns | 0.471 ns | routed block | met |
 | worst slack, fast corner, 5% derate | at least 0 ns | 1.476 ns | routed block | met |
 | routing and DRC violations | 0 | 0 | routed block | met |
 
-h2 at the output is 74.6, 76.4, 53.4, 93.5 and 67.7 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. The error model (`lodoubler/model.py`, bench `model`) is fitted at each corner from block simulations on the same netlists and predicts 75.4, 77.0, 53.9, 94.1 and 68.6 mV. It also gives the input imbalance at which the fundamental rejection falls to 22 dB, each error alone: 0.13 to 0.15 dB of amplitude, 0.87 to 1.00 degrees of phase, 2.5 to 3.3 mV of pair offset or 1.6 to 1.8% of beta mismatch. An LO balanced worse than that, not the pair, sets the rejection, and the datasheet gives the budget.
+h2 at the output is 85.1, 81.6, 63.7, 100.7 and 81.4 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. The error model (`lodoubler/model.py`, bench `model`) is fitted at each corner from block simulations on the same netlists and predicts 86.3, 82.7, 64.7, 101.4 and 82.9 mV. It also gives the input imbalance at which the fundamental rejection falls to 22 dB, each error alone: 0.14 to 0.17 dB of amplitude, 0.89 to 1.10 degrees of phase, 2.7 to 3.4 mV of pair offset or 1.6 to 2.0% of beta mismatch. An LO balanced worse than that, not the pair, sets the rejection, and the datasheet gives the budget.
 
 The same run holds the design's own rows, which cover the findings of the reviews:
 
 | row | bound | worst | where | status |
 |---|---|---|---|---|
-| pair overdrive Vov0 | 0.165 to 0.21 V | 0.168 to 0.173 V | tt, ss_cold | met |
-| sqrt(2)*Vov0 at trim codes 0 and 7 | at least 0.21 V | 0.222 V | tt, code 0 | met |
-| h2 at the output at trim codes 0 and 7 | at least 50 mV | 51.7 mV | ss_hot, code 7 | met |
-| h2 at the output, worst of 30 samples | at least 50 mV | 51.6 mV | ss_hot | met |
-| supply current, worst of 30 samples at tt | at most 6 mA | 5.46 mA | tt | met |
-| sigma of the pair's threshold difference, 30 samples | at most 0.85 mV | 0.62 mV | tt | met |
+| pair overdrive Vov0 | 0.165 to 0.21 V | 0.167 to 0.172 V | tt, ss_cold | met |
+| sqrt(2)*Vov0 at trim codes 0 and 7 | at least 0.21 V | 0.221 V | tt, code 0 | met |
+| h2 at the output at trim codes 0 and 7 | at least 50 mV | 61.3 mV | ss_hot, code 7 | met |
+| h2 at the output, worst of 30 samples | at least 50 mV | 61.8 mV | ss_hot | met |
+| supply current, worst of 30 samples at tt | at most 6 mA | 5.88 mA | tt | met |
+| sigma of the pair's threshold difference, 30 samples | at most 0.60 mV | 0.59 mV | tt | met |
+| src above the tail's Vdsat | at least 50 mV | 81 mV | ss_cold | met |
+| src above the tail's Vdsat, worst of 30 samples at codes 0 and 7 | at least 50 mV | 68 mV | ss_cold, code 7 | met |
 | sigma/mean of i_core, i_gain and i_buf, 30 samples | at most 2.5% | 1.03% | tt | met |
-| sigma/mean of M_cs's drain current, 30 samples | at most 2.5% | 2.18% | tt | met |
-| gain stage at 2.4 GHz, gate to drain | at least 8 | 8.94 | ss_hot | met |
+| sigma/mean of M_cs's drain current, 30 samples | at most 2.5% | 2.37% | tt | met |
+| gain stage at 2.4 GHz, gate to drain | at least 8 | 9.34 | ss_hot | met |
 | M_cs's drain above its Vdsat | at least 50 mV | 189 mV | ss_hot | met |
-| M_cs's drain above its Vdsat, worst of 30 samples | at least 50 mV | 177 mV | ss_hot | met |
+| M_cs's drain above its Vdsat, worst of 30 samples | at least 50 mV | 181 mV | ss_hot | met |
 | cascode's drain above mid plus its Vdsat | at least 50 mV | 175 mV | ff_hot | met |
-| cascode's drain above mid plus its Vdsat, worst of 30 samples | at least 50 mV | 126 mV | ff_hot | met |
-| tail reference at the live operating point | at least 40 uA | 85.0 uA | ss_hot | met |
+| cascode's drain above mid plus its Vdsat, worst of 30 samples | at least 50 mV | 132 mV | ff_hot | met |
+| tail reference at the live operating point | at least 40 uA | 111.5 uA | ss_hot | met |
 | supply current in power-down | at most 10 uA | 0.15 uA | ss_hot | met |
 
 The margin rows leave room at the slow, hot end for drawing the buffer, the bias and the macro:
 
 | row | bound | worst | where | status |
 |---|---|---|---|---|
-| h2 at the output, every corner | at least 60 mV | 53.4 mV | ss_hot | missed, pending |
-| h2 at the output with 1.25 GHz input | at least 55 mV | 50.9 mV | ss_hot | missed, pending |
-| h2 at the output, worst of 30 samples | at least 55 mV | 51.6 mV | ss_hot | missed, pending |
-| fundamental rejection, worst of 30 samples | at least 25 dB | 25.6 dB | ss_hot | met |
+| h2 at the output, every corner | at least 60 mV | 63.7 mV | ss_hot | met |
+| h2 at the output with 1.25 GHz input | at least 55 mV | 60.9 mV | ss_hot | met |
+| h2 at the output, worst of 30 samples | at least 55 mV | 61.8 mV | ss_hot | met |
+| fundamental rejection, worst of 30 samples | at least 25 dB | 25.5 dB | ss_hot | met |
 
-At ss_hot the source pole takes 3.9 dB of h2 (src at 0.64 of its DC level at 2.4 GHz in the model's fit), the gain stage gives 8.94 against 12.05 at tt, and the follower passes 0.87. Three attempts at the 60 mV and the analysis of why the chain is at its optimum within the supply are in `doc/design_notes.rst` ("Margin at the slow, hot end"). The gain stage's replica is now a quarter of M_cs, which holds the spread of its current to 2.2% and leaves at least 126 mV of cascode margin on every sample.
+The margin came from two places, measured first and then built (`doc/design_notes.rst`, "Margin, second pass"). The source node is bound by its capacitance at 2.4 GHz, so the pair went to 120/0.46 um a side, the same gate area per sigma of offset with 31% more tail at the same overdrive, funded by a follower sink of 0.75 mA in place of 1 mA. The drawn gain stage was attributed to its nodes against its floor and redrawn, and now loses 0.37 dB of h2 at ss_hot against its schematic (0.83 dB before), the core 0.14 dB (0.24 dB before). With every block schematic, h2 at ss_hot is 67.5 mV; with the core and the gain stage drawn, 63.7 mV. In the model's fit at ss_hot src sits at 0.73 of its DC level at 2.4 GHz (0.64 before), the gain stage gives 9.34 against 12.53 at tt, and the follower passes 0.86. The worst rejection sample (sample 28 at ss_hot, 25.5 dB) carries the largest input-referred offset of the set, 1.77 mV, 2.6 sigma.
 
 The drawn blocks have their own configurations, each run on the block alone from its extracted layout at the five corners, fed by the bias block's schematic and loaded by the next stage's:
 
 | configuration | row | bound | worst | verdict |
 |---|---|---|---|---|
-| `signoff/core.toml` | h2 at src into the gain stage | at least 6.9 mV | 7.69 mV (ss_cold) | SIGNOFF PASS |
+| `signoff/core.toml` | h2 at src into the gain stage | at least 6.9 mV | 8.07 mV (ss_cold) | SIGNOFF PASS |
 | `signoff/core.toml` | systematic threshold difference from the drawn diffusion lengths | within 0.3 mV | 0.000 mV | |
-| `signoff/gain.toml` | gain at 2.4 GHz, gate to drain | at least 8 | 9.17 (ss_hot) | SIGNOFF PASS |
+| `signoff/gain.toml` | gain at 2.4 GHz, gate to drain | at least 8 | 9.61 (ss_hot) | SIGNOFF PASS |
 
-Three planted faults are caught in the run: the start-up pull-up drawn with the wrong polarity (bias_settling), R_L drawn 4.73 um wide in the gain stage's layout (cascode_headroom, -27 mV at ff_hot), and the trim decode off by one code in the RTL (control_bench). A layout fault in the core, one finger's gate drawn to the other side's LO line, is caught by LVS in `signoff/core.toml`.
+Three planted faults are caught in the run: the start-up pull-up drawn with the wrong polarity (bias_settling), R_L drawn 4.73 um wide in the gain stage's layout (cascode_headroom, -26.8 mV at ff_hot), and the trim decode off by one code in the RTL (control_bench). A layout fault in the core, one finger's gate drawn to the other side's LO line, is caught by LVS in `signoff/core.toml`.
 
-The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. Doubling adds 6.02 dB to the LO's own phase noise, which the datasheet adds to this floor. The same circuit with every block as its schematic gives 82.0, 82.9, 60.4, 100.4 and 75.6 mV (`signoff sim signoff/doubler.toml harmonics --schematic`). A guard run (`make guard`) adds C_c's met3 plate (33 fF for the 4 pF C_c) to src and doubles every inter-block wire load on the schematic: h2 falls to 55.4 mV at ss_hot and stays at least 71.8 mV at the other corners. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage keeps a gain of at least 9.18 and at least 177 and 185 mV of headroom everywhere, and h2 stays at least 55.9 mV except at 1.62 V, hot, with slow devices and low resistors (48.9 mV), where the tail's overdrive rises. What is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints.
+The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. Doubling adds 6.02 dB to the LO's own phase noise, which the datasheet adds to this floor. The same circuit with every block as its schematic gives 88.6, 84.3, 67.5, 103.5 and 85.6 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (`signoff sim signoff/doubler.toml harmonics --schematic`). A guard run (`make guard`) adds C_c's met3 plate (33 fF for the 4 pF C_c) to src and doubles every inter-block wire load on the schematic: h2 falls to 62.0 mV at ss_hot and stays at least 78.5 mV at the other corners. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage keeps a gain of at least 9.57 and at least 177 and 185 mV of headroom everywhere, and h2 stays at least 58.9 mV, the lowest at 1.62 V, hot, with slow devices and low resistors, where the tail's overdrive rises. With fast devices and high resistors the trim's code 0 takes sqrt(2)*Vov0 to 0.200 V, under the 0.21 V that the signed-off corners hold, as on the revision before; it is listed. What is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints.
 
-The transient benches settle for 20 ns before their 8 input periods, and `lodoubler.spectrum` fits an offset, a ramp and a parabola with the tones. On the 30 samples at ss_hot the 20 ns runs give h2 within 0.01 dB of 50 ns runs and the fundamental and fourth-harmonic rejections within 0.27 dB, while h3, 65 to 102 dB under h2, differs by up to 6.6 dB (`make settling`, design notes). One harmonics run and one band run at ss_hot take 0.54 to 0.56 and 0.50 to 0.52 of the time of the revision before. A clean-clone `.ci/run` with an empty HOME took 6.3 and 7.4 minutes on 8 cores here in two runs, 45 and 52 CPU-minutes of user and system time, against 11.3 minutes and 83 CPU-minutes in one run of the revision before, run the same way in the same session (0.56 to 0.65 of its time, 0.55 to 0.63 of its CPU time).
+The transient benches settle for 20 ns before their 8 input periods, and `lodoubler.spectrum` fits an offset, a ramp and a parabola with the tones. On the 30 samples at ss_hot of this revision the 20 ns runs give h2 within 0.008 dB of 50 ns runs and h4 within 0.06 dB. The fundamental rejection agrees within 0.05 dB on the 24 samples under 50 dB and differs by up to 0.98 dB on three samples at 68 to 75 dB, outside the comparison's 0.5 dB bound, and h3, 60 to 110 dB under h2, differs by up to 19.8 dB (`make settling`, design notes). @@CITIME@@
 
 ## Pins
 
@@ -106,7 +108,7 @@ The transient benches settle for 20 ns before their 8 input periods, and `lodoub
 | lo_p, lo_n | input | LO, 100 mV peak a side at 1.1 V common mode, from a balanced 100 Ohm source |
 | out | output | second harmonic, about 0.8 V DC at tt, into 100 fF |
 | pd | input | power-down, active high; every branch is off and the gate lines are pulled to their rails |
-| trim[2:0] | input | tail trim, code k turns on k of 7 switched tail units, each 1/36 of the tail at code 4; at tt it moves Vov0 by -7% to +5% and the output h2 by +0.5 to -0.4 dB, to centre the output level after test. 4 by default, and every row except the trim rows is judged at 4 |
+| trim[2:0] | input | tail trim, code k turns on k of 7 switched tail units, each 1/36 of the tail at code 4; at tt it moves Vov0 by -7% to +5% and the output h2 by +0.6 to -0.5 dB, to centre the output level after test. 4 by default, and every row except the trim rows is judged at 4 |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Use

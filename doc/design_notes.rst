@@ -127,6 +127,12 @@ copied in so that its lock check could pass), run once the same way in the same 
 spread between the two runs of the same work is the machine's, so a single run each does not decide
 the whole run's ratio more closely than that.
 
+After the second margin pass (new rows ``tail_headroom`` and ``tail_headroom_mismatch``, whose 300
+pair_dc runs take about 4.4 CPU minutes), a clean-clone ``.ci/run`` with an empty HOME on 8 cores
+took 6 min 44 s and 47.9 CPU minutes. The revision before it (c677ec6), run once the same way in the
+same session just before, took 6 min 25 s and 44.0 CPU minutes: 1.05 of its time and 1.09 of its CPU
+time, one run each.
+
 Core and gain stage
 -------------------
 

@@ -99,7 +99,7 @@ Three planted faults are caught in the run: the start-up pull-up drawn with the 
 
 The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. Doubling adds 6.02 dB to the LO's own phase noise, which the datasheet adds to this floor. The same circuit with every block as its schematic gives 88.6, 84.3, 67.5, 103.5 and 85.6 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (`signoff sim signoff/doubler.toml harmonics --schematic`). A guard run (`make guard`) adds C_c's met3 plate (33 fF for the 4 pF C_c) to src and doubles every inter-block wire load on the schematic: h2 falls to 62.0 mV at ss_hot and stays at least 78.5 mV at the other corners. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`) the gain stage keeps a gain of at least 9.57 and at least 177 and 185 mV of headroom everywhere, and h2 stays at least 58.9 mV, the lowest at 1.62 V, hot, with slow devices and low resistors, where the tail's overdrive rises. With fast devices and high resistors the trim's code 0 takes sqrt(2)*Vov0 to 0.200 V, under the 0.21 V that the signed-off corners hold, as on the revision before; it is listed. What is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints.
 
-The transient benches settle for 20 ns before their 8 input periods, and `lodoubler.spectrum` fits an offset, a ramp and a parabola with the tones. On the 30 samples at ss_hot of this revision the 20 ns runs give h2 within 0.008 dB of 50 ns runs and h4 within 0.06 dB. The fundamental rejection agrees within 0.05 dB on the 24 samples under 50 dB and differs by up to 0.98 dB on three samples at 68 to 75 dB, outside the comparison's 0.5 dB bound, and h3, 60 to 110 dB under h2, differs by up to 19.8 dB (`make settling`, design notes). @@CITIME@@
+The transient benches settle for 20 ns before their 8 input periods, and `lodoubler.spectrum` fits an offset, a ramp and a parabola with the tones. On the 30 samples at ss_hot of this revision the 20 ns runs give h2 within 0.008 dB of 50 ns runs and h4 within 0.06 dB. The fundamental rejection agrees within 0.05 dB on the 24 samples under 50 dB and differs by up to 0.98 dB on three samples at 68 to 75 dB, outside the comparison's 0.5 dB bound, and h3, 60 to 110 dB under h2, differs by up to 19.8 dB (`make settling`, design notes). A clean-clone `.ci/run` with an empty HOME on 8 cores took 6.7 minutes and 47.9 CPU-minutes of user and system time on this revision, against 6.4 minutes and 44.0 CPU-minutes for the revision before, run the same way in the same session (1.05 of its time and 1.09 of its CPU time); the tail headroom row over 30 samples at two codes accounts for about 4.4 CPU-minutes.
 
 ## Pins
 

@@ -18,7 +18,7 @@ xcs i_buf vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    ; 0.5 pF, under 2 ns with 
 
 * FOLLOWER AND SINK
 * The follower sits in its own p-well over deep n-well with the body on out. The well junction (about 25 fF on out) is not modelled here and goes into the top level's wire loads.
-xmf vdd gb out out sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54    ; 0.75 mA at 13 uA/um, gm/ID 11.5 (nfet L 0.25 table); 50/0.18 gives the same output at ss_hot and 6% less at ff_hot
-xms out i_buf vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64    ; 0.75 mA, gm/ID 5.6 (L 0.5 table); 20 fingers (1 mA) gave 0.07 dB more h2 at ss_hot, and the 0.23 mA serves the tail better
+xmf vdd gb out out sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54    ; 0.75 mA at 13 uA/um, gm/ID 11.5 (nfet L 0.25 table); at 1 mA, 50/0.18 gave the same output at ss_hot and 6% less at ff_hot
+xms out i_buf vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64    ; 0.75 mA, gm/ID 5.6 (L 0.5 table); 20 fingers (1 mA) gave 0.15 dB more h2 at ss_hot, and the 0.25 mA at tt serves the tail better
 
 .ends buffer

@@ -13,7 +13,7 @@ xrg bias_cs gate vss sky130_fd_pr__res_high_po w=1 l=0.6    ; 0.57 kOhm, most of
 * The lift was raised over the earlier 0.48 V because M_cs gains more from a higher drain than the cascode loses.
 xrcasc i_gain bias_cs vss sky130_fd_pr__res_high_po w=4 l=16    ; 1.4 kOhm, 0.55 V at tt
 xmrcasc bias_cs i_gain rep_mid vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.18 nf=5 ad=2.1 as=2.1 pd=16.68 ps=16.68    ; five fingers of M_casc, 1/4
-xmrep rep_mid bias_cs vss vss sky130_fd_pr__nfet_01v8 w=65 l=0.18 nf=13 ad=9.8 as=9.8 pd=73.92 ps=73.92    ; thirteen fingers of M_cs, 1/4, 2.2% sigma of the stage current
+xmrep rep_mid bias_cs vss vss sky130_fd_pr__nfet_01v8 w=65 l=0.18 nf=13 ad=9.8 as=9.8 pd=73.92 ps=73.92    ; thirteen fingers of M_cs, 1/4, 2.4% sigma of the stage current over 30 samples at tt
 
 * The cascode gate is fed from the high-impedance replica, so it needs its own AC ground.
 xcdec i_gain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16    ; 0.5 pF, 130 Ohm at 2.4 GHz

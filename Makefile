@@ -51,11 +51,11 @@ control-flow:
 	flow/control/run.sh build/control/flow
 
 # LAYOUT
-LAYOUTS := $(patsubst layout/%.py,%,$(filter-out layout/render.py,$(wildcard layout/*.py)))
+LAYOUTS := $(patsubst layout/%.py,%,$(filter-out layout/render.py layout/sky130.py,$(wildcard layout/*.py)))
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=doc/layout_%.png)
 
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py layout/sky130.py
 	mkdir -p build/layout
 	$(PYTHON) $< $@
 

@@ -6,6 +6,7 @@ xdut src drn i_gain vdd_gain 0 gain
 * Only R_L hangs on the block's vdd pin, so this source carries M_cs's drain current, extracted too.
 vgain_supply vdd vdd_gain 0
 xload drn out i_buf vdd 0 buffer
+xload_well out vdd 0 buffer_well
 vdd vdd 0 {vdd}
 cload out 0 100f
 

@@ -13,8 +13,8 @@ cwire_src src vss 5f    ; 25 um of met3 from the core's src port to the gain sta
 cwire_drn drn vss 5f    ; 25 um of met3 from the gain stage's drn port to the buffer
 cwire_out out vss 10f
 
-* The follower's p-well to deep n-well junction, about 25 fF on out, which the kit's nfet does not model
-cwell_out out vss 25f
+* The follower's p-well to deep n-well junction less the extraction's share of it
+xwell out vdd vss buffer_well
 cwire_core i_core vss 20f
 cwire_gain i_gain vss 20f
 cwire_buf i_buf vss 20f

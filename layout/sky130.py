@@ -28,6 +28,7 @@ TEXT = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 
 GRID = 0.005
 RES_HEAD = 2.08    # poly past a res_high_po body: its contact head and the end of the implant
+RPM_WIDTH = 1.27    # the least rpm, wider than the 0.2 um overhang gives on a 0.69 um body
 
 
 def snap(value):
@@ -179,7 +180,8 @@ class Layout:
 
     def resistor_implants(self, x0, y0, x1, y1):
         """One rpm, psdm and npc over a group of resistors, given the box of their poly."""
-        self.rect(RPM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+        grow = max(0.2, (RPM_WIDTH - (x1 - x0)) / 2)
+        self.rect(RPM, x0 - grow, y0 - 0.2, x1 + grow, y1 + 0.2)
         self.rect(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
         self.rect(NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
 

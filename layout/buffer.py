@@ -74,7 +74,7 @@ def body_tap(row):
 # own p-well, the sink's row under the well, R_top and C_s on the right. gb is C_b's bottom plate,
 # R_b's lower head and the follower's gate strap in a line, and out runs straight down from the
 # follower's body tap to the sink's drains.
-# C_b's met3 bottom plate is most of gb's extracted load, 10.6 fF of its 18.4 fF.
+# C_b's met3 bottom plate is most of gb's extracted load, 10.6 fF of its 18.6 fF.
 cb = 22.0
 draw.mim(0, 0, cb, inset=1.0)
 draw.label(M4, "drn", cb / 2, cb / 2)

@@ -149,10 +149,10 @@ class Layout:
         self.rect(LI, x0 - inner, y0 - inner, x0 - outer, y1 + inner)
         self.rect(LI, x1 + outer, y0 - inner, x1 + inner, y1 + inner)
 
-    def tap_rail(self, x0, x1, y0):
-        """A substrate tap under a met1 rail 0.5 um high."""
+    def tap_rail(self, x0, x1, y0, implant=PSDM):
+        """A tap under a met1 rail 0.5 um high: substrate with PSDM, n-well with NSDM."""
         self.rect(TAP, x0, y0 + 0.07, x1, y0 + 0.43)
-        self.rect(PSDM, x0 - 0.125, y0 - 0.055, x1 + 0.125, y0 + 0.555)
+        self.rect(implant, x0 - 0.125, y0 - 0.055, x1 + 0.125, y0 + 0.555)
         self.cuts(LICON, 0.17, 0.34, x0 + 0.12, y0 + 0.165, x1 - 0.12, y0 + 0.335)
         self.rect(LI, x0 + 0.02, y0 + 0.085, x1 - 0.02, y0 + 0.415)
         self.cuts(MCON, 0.17, 0.36, x0 + 0.06, y0 + 0.165, x1 - 0.06, y0 + 0.335)

@@ -32,7 +32,7 @@ xref_casc casc_drain casc_gate casc_source 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.1
 .control
 save v(xdut.drn) v(xdut.xgain.gate) v(xdut.src) v(xdut.xgain.mid)
 save @m.xref_cs.msky130_fd_pr__nfet_01v8[vdsat] @m.xref_casc.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xbias.xmocore.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmogain.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmogaincore.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmogaintrack.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmobuf.msky130_fd_pr__pfet_01v8[id]
+save v.xdut.vmeter_core#branch v.xdut.vmeter_gain#branch v.xdut.vmeter_buf#branch
 
 * HEADROOM
 op
@@ -45,9 +45,9 @@ print mid_margin_mv casc_margin_mv drn_v mid_v
 * BIAS OUTPUTS
 * The same live operating point as the startup bench's, so the mismatch rows of the bias outputs
 * share these runs instead of running the 17 us start-up transient on every sample.
-let i_core_ua = abs(@m.xdut.xbias.xmocore.msky130_fd_pr__pfet_01v8[id]) * 1e6
-let i_gain_ua = abs(@m.xdut.xbias.xmogain.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmogaincore.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmogaintrack.msky130_fd_pr__pfet_01v8[id]) * 1e6
-let i_buf_ua = abs(@m.xdut.xbias.xmobuf.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let i_core_ua = i(v.xdut.vmeter_core) * 1e6
+let i_gain_ua = i(v.xdut.vmeter_gain) * 1e6
+let i_buf_ua = i(v.xdut.vmeter_buf) * 1e6
 print i_core_ua i_gain_ua i_buf_ua
 
 * VOLTAGE GAIN

@@ -1,16 +1,18 @@
-* The follower's p-well (body, on out) to its deep n-well (on vdd), which the extraction leaves out:
+* The follower's p-well (body, on out) to its deep n-well (on vdd), which the extraction leaves out.
 * Magic gives the deep n-well its area term only, 120 aF/um2, so the kit's junction less that term is
 * stated here and instantiated beside the buffer. Without this file a run fails on the missing subcircuit.
 .subckt buffer_well out vdd vss
 
 * JUNCTION
-* The drawn p-well is 63.66 um2 with 36.96 um of edge (python3 layout/buffer.py). The kit's diode has
-* cj 0.3824 fF/um2 (0.4631 at ss, 0.3015 at ff) and cjsw 0.374 fF/um, so at tt with out 1.0 V under
-* vdd it gives 17.4 fF of area and 10.4 fF of edge, 27.8 fF (28.2 fF simulated). Magic puts
-* 63.66 um2 at 120 aF/um2, 7.64 fF, between out and vdd, so 20.2 fF stays here.
-xjunction out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=63.66 perim=36.96
-* A negative capacitor takes out the extracted term and keeps the kit's bias dependence whole. With
-* the buffer's schematic, which has no such term, out is then 7.64 fF light.
-cextracted out vdd -7.64f
+* The drawn p-well is 63.66 um2 with 36.96 um of edge (python3 layout/buffer.py). The kit's diode
+* (sky130_fd_pr__model__parasitic__diode_pw2dn at that area and edge, out 1.0 V under vdd, AC at
+* 1 GHz) gives 28.2 fF at tt, 32.5 at ss_cold, 34.9 at ss_hot, 21.1 at ff_cold and 22.7 at ff_hot.
+* Magic puts 63.66 um2 at 120 aF/um2, 7.64 fF, between out and vdd. The difference is largest at
+* ss_hot, 27.2 fF, and that value stands at every corner: 6.7 fF more than the kit at tt and up to
+* 13.7 fF more at ff_cold, where h2 has the most room. With the buffer's schematic, which has no
+* Magic term, out is 7.64 fF light.
+* The kit's diode itself is not used, because in a transient it carries a constant false current of
+* 3 to 10 uA (showing as power-down current) and fails with a too-small timestep at the pd edges.
+cjunction out vdd 27.2f
 
 .ends buffer_well

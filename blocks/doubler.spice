@@ -1,10 +1,17 @@
 .subckt doubler lo_p lo_n out pd trim0 trim1 trim2 vdd vss
 
 xcontrol pd trim0 trim1 trim2 seg_en0 seg_en1 seg_en2 seg_en3 seg_en4 seg_en5 seg_en6 bias_en vdd vss control
-xbias bias_en i_core i_gain i_buf vdd vss bias
+xbias bias_en i_core_out i_gain_out i_buf_out vdd vss bias
 xcore lo_p lo_n src i_core seg_en0 seg_en1 seg_en2 seg_en3 seg_en4 seg_en5 seg_en6 vdd vss core
 xgain src drn i_gain vdd vss gain
 xbuffer drn out i_buf vdd vss buffer
+
+* BIAS OUTPUT METERS
+* 0 V sources carry the bias outputs' currents to the benches' operating points, since device probes
+* inside the drawn bias do not survive extraction.
+vmeter_core i_core_out i_core 0
+vmeter_gain i_gain_out i_gain 0
+vmeter_buf i_buf_out i_buf 0
 
 * WIRE LOADS
 * Estimates for the nets between blocks, with core, gain and buffer in one row, at 0.2 fF/um on

@@ -1,6 +1,6 @@
 import sys
 
-from sky130 import (DIFF, DNWELL, LI, LICON, M1, M2, M3, M4, MCON, NPC, NSDM, NWELL, POLY, PSDM, Layout)
+from sky130 import (DIFF, DNWELL, LI, LICON, M1, M2, M3, M4, M5, MCON, NPC, NSDM, NWELL, POLY, PSDM, Layout)
 
 SD = 0.28    # source and drain strip: a licon and 0.055 um to the gate each side, the least there is
 RING = 0.51    # p-well edge to the inner edge of the ring's n+ tap, centred in the n-well band
@@ -71,13 +71,26 @@ def body_tap(row):
 
 # PLACEMENT
 # C_b on the left, R_b beside it, then the deep n-well with the follower and its replica each in their
-# own p-well, the sink's row under the well, R_top and C_s on the right. gb is C_b's bottom plate,
-# R_b's lower head and the follower's gate strap in a line, and out runs straight down from the
-# follower's body tap to the sink's drains.
-# C_b's met3 bottom plate is most of gb's extracted load, 10.6 fF of its 18.6 fF.
-cb = 22.0
-draw.mim(0, 0, cb, inset=1.0)
-draw.label(M4, "drn", cb / 2, cb / 2)
+# own p-well, the sink's row under the well, R_top and C_s on the right. gb is C_b's middle plate, R_b's
+# lower head and the follower's gate strap in a line, and out runs straight down from the follower's
+# body tap to the sink's drains.
+# C_b is a cap_mim_m3_1 under a cap_mim_m3_2 with gb on the shared met4 plate and drn on met3 and met5,
+# so that drn, driven by the gain stage, carries the met3 plate to the substrate and gb none.
+CB_W, CB_H = 13.1, 12.3    # 169.0 and 155.9 um2, 0.65 pF in all
+RB_L = 11.6    # R_b, 6.1 kOhm
+TOP_INSET = 2.0    # met5 inside capm2
+cb_lower, cb_upper = draw.mim_stack(0, 0, CB_W, CB_H, top_inset=TOP_INSET)
+cb_x1 = cb_lower[2]
+
+# drn: met3 and met5 joined over the stack's upper left corner through a met4 island 1.3 um clear of
+# the met4 plate
+join_y = cb_lower[3] + 1.3
+join_x = cb_upper[0] + TOP_INSET
+draw.rect(M3, -0.14, cb_lower[3], join_x + 2.0, join_y + 2.14)
+draw.via3(join_x, join_y, join_x + 2.0, join_y + 2.0)
+draw.via4(join_x, join_y, join_x + 2.0, join_y + 2.0)
+draw.rect(M5, join_x, cb_upper[3] - TOP_INSET - 1.6, join_x + 2.0, join_y + 2.0)
+draw.label(M3, "drn", 1.0, join_y - 0.5)
 
 # VERTICAL STACK
 rail_y = 3.0    # the sink's vss rail
@@ -93,17 +106,18 @@ dn_y1 = pw_y1 + 1.03
 nw_y1 = dn_y1 + 0.4
 
 # HORIZONTAL
-rb_x = cb + 0.14 + 1.2
+gb_x = cb_x1 + 1.4    # gb's via stack, 1.4 um clear of capm
+rb_x = gb_x + 0.9
 nw_x0 = rb_x + 0.69 + 0.2 + 0.6
 dn_x0 = nw_x0 + 0.4
 pw_x0 = dn_x0 + 1.03
 fol_x = pw_x0 + 0.45
 
 # FOLLOWER, drains on vdd, sources and body on out
-# The drains' li beside the gates put 0.6 fF more between gb and vdd and 2.3 fF more between out and
-# vdd with the full strip, so it covers their middle 0.9 um. The ends reach it through the diffusion,
-# a few Ohm in the drain, which sits at vdd with the follower far from triode.
-mf = nfet(fol_x, fol_y, fol_w, 0.25, 24, drain_span=0.9)
+# At 24 fingers the drains' li beside the gates put 0.6 fF more between gb and vdd and 2.3 fF more
+# between out and vdd with the full strip, so it covers their middle 0.9 um. The ends reach it through
+# the diffusion, a few Ohm in the drain, which sits at vdd with the follower far from triode.
+mf = nfet(fol_x, fol_y, fol_w, 0.18, 14, drain_span=0.9)
 out_tap = body_tap(mf)
 for xc in mf["strips"][1::2]:
     drain_pad(xc, mf["middle"])
@@ -112,7 +126,7 @@ fol_pw_x1 = mf["x1"] + 0.45
 # REPLICA FOLLOWER in its own p-well right of an n-well bar; source and body on rep, drain on bias
 bar_x0, bar_x1 = fol_pw_x1, fol_pw_x1 + 1.0
 rep_pw_x0 = bar_x1
-mrf = nfet(rep_pw_x0 + 0.45, fol_y, fol_w, 0.25, 1)
+mrf = nfet(rep_pw_x0 + 0.45, fol_y, fol_w, 0.18, 1)
 rep_tap = body_tap(mrf)
 rep_pw_x1 = mrf["x1"] + 0.45
 bias_strip = mrf["strips"][1]
@@ -172,41 +186,50 @@ draw.rect(M2, ox - 0.3, ms["middle"] - 0.15, ox + 0.3, out_tap[3])
 draw.via1(ox - 0.3, out_tap[1], ox + 0.3, out_tap[3])
 draw.label(M2, "out", ox, ms["middle"] + 1.0)
 
-# rep: xmrs's drain up over the ring to the replica's body tap
+# rep: xmrs's drain up past the sink row's gate strap, across over the strap, and up over the ring to
+# the replica's body tap; the sink row runs on under the replica's well, so rep keeps off out's bar
 rs_drain = mrs["strips"][1]
 drain_pad(rs_drain, mrs["middle"])
 rx = (rep_tap[0] + rep_tap[2]) / 2
-draw.rect(M2, rs_drain - 0.13, mrs["middle"] - 0.15, rx + 0.3, mrs["middle"] + 0.15)
-draw.rect(M2, rx - 0.3, mrs["middle"] - 0.15, rx + 0.3, rep_tap[3])
+ry = ms["gate"][3] + 0.2
+draw.rect(M2, rs_drain - 0.13, mrs["middle"] - 0.15, rs_drain + 0.13, ry + 0.3)
+draw.rect(M2, rx - 0.3, ry, rs_drain + 0.13, ry + 0.3)
+draw.rect(M2, rx - 0.3, ry, rx + 0.3, rep_tap[3])
 draw.via1(rx - 0.3, rep_tap[1], rx + 0.3, rep_tap[3])
 
 # R_b left of the well, its lower head on gb at the gate strap, its upper head on bias
 gate = mf["gate"]
 gy = (gate[1] + gate[3]) / 2
 rb_y = gy + 0.25
-rb = draw.resistor(rb_x, rb_y, 0.69, 7.6)
-draw.resistor_implants(rb_x, rb_y - 2.08, rb_x + 0.69, rb_y + 7.6 + 2.08)
+rb = draw.resistor(rb_x, rb_y, 0.69, RB_L)
+draw.resistor_implants(rb_x, rb_y - 2.08, rb_x + 0.69, rb_y + RB_L + 2.08)
 
-# gb: C_b's bottom plate, R_b's lower head and the follower's gate strap on one met2 line
-draw.rect(M3, cb + 0.14, gy - 0.3, cb + 1.0, gy + 0.3)
-draw.via2(cb + 0.4, gy - 0.3, cb + 1.0, gy + 0.3)
-draw.rect(M2, cb + 0.4, gy - 0.25, fol_x + 0.6, gy + 0.25)
+# gb: C_b's met4 plate out in a tab to a via stack, then R_b's lower head and the follower's gate strap
+# on one met2 line
+draw.rect(M4, cb_x1 - 0.5, gy - 0.3, gb_x + 0.6, gy + 0.3)
+draw.via3(gb_x, gy - 0.3, gb_x + 0.6, gy + 0.3)
+draw.via2(gb_x, gy - 0.3, gb_x + 0.6, gy + 0.3)
+draw.rect(M2, gb_x, gy - 0.25, fol_x + 0.6, gy + 0.25)
 draw.via1(rb_x, gy - 0.25, rb_x + 0.69, gy + 0.25)
 draw.via1(fol_x, gate[1] - 0.06, fol_x + 0.6, gate[3] + 0.06)
 draw.label(M2, "gb", rb_x + 1.5, gy)
 
-# R_top right of the well, lower head on vdd at the ring, upper head on bias level with R_b's
+# R_top right of the well, lower head on vdd at the ring
 rt_x = nw_x1 + 0.9
-rt_y = rb_y + 7.6 - 5.3
+rt_y = rb_y + 2.3
 rt = draw.resistor(rt_x, rt_y, 0.69, 5.3)
 draw.resistor_implants(rt_x, rt_y - 2.08, rt_x + 0.69, rt_y + 5.3 + 2.08)
 draw.rect(M1, ring[2] + 0.04, rt[0][1], rt_x + 0.1, rt[0][1] + 0.5)
 
-# bias: both upper heads and the replica's gate strap on met2 over the well
-by0 = rb[1][1]
-draw.rect(M2, rb_x, by0, rt_x + 0.69, by0 + 0.5)
-draw.via1(rb_x, by0, rb_x + 0.69, by0 + 0.5)
+# bias: R_top's upper head and the replica's gate strap on met2 over the well, rising beside R_b to
+# its upper head
+by0 = rt[1][1]
+bx = rb_x + 0.69 + 0.3
+draw.rect(M2, bx, by0, rt_x + 0.69, by0 + 0.5)
 draw.via1(rt_x, by0, rt_x + 0.69, by0 + 0.5)
+draw.rect(M2, bx, by0, bx + 0.5, rb[1][1] + 0.5)
+draw.rect(M2, rb_x, rb[1][1], bx + 0.5, rb[1][1] + 0.5)
+draw.via1(rb_x, rb[1][1], rb_x + 0.69, rb[1][1] + 0.5)
 rgate = mrf["gate"]
 draw.rect(M2, bias_strip - 0.3, rgate[1], bias_strip + 0.3, by0 + 0.5)
 draw.via1(bias_strip - 0.3, rgate[1] - 0.06, bias_strip + 0.3, rgate[3] + 0.06)
@@ -214,7 +237,7 @@ draw.via1(bias_strip - 0.3, rgate[1] - 0.06, bias_strip + 0.3, rgate[3] + 0.06)
 # C_s right of R_top, its plates reached through via stacks on its left: the top plate down to the
 # i_buf strap, the bottom plate down to the vss rail
 cs = 16.0
-cs_x = rt_x + 0.69 + 0.2 + 3.6
+cs_x = max(rt_x + 0.69 + 0.2 + 3.6, mrs["x1"] + 3.0)
 draw.mim(cs_x, 0, cs)
 sx0, sx1 = cs_x - 2.6, cs_x - 1.6
 strap = ms["gate"]

@@ -19,12 +19,15 @@ VIA2 = (69, 44)
 M3 = (70, 20)
 VIA3 = (70, 44)
 M4 = (71, 20)
+VIA4 = (71, 44)
+M5 = (72, 20)
 RPM = (86, 20)
 CAPM = (89, 44)
+CAPM2 = (97, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
-TEXT = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+TEXT = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
 
 GRID = 0.005
 RES_HEAD = 2.08    # poly past a res_high_po body: its contact head and the end of the implant
@@ -114,6 +117,12 @@ class Layout:
         self.rect(M3, x0, y0, x1, y1)
         self.rect(M4, x0, y0, x1, y1)
 
+    def via4(self, x0, y0, x1, y1):
+        """met4 to met5 over a box at least 1.42 um on a side."""
+        self.cuts(VIA4, 0.8, 1.6, x0 + 0.31, y0 + 0.31, x1 - 0.31, y1 - 0.31)
+        self.rect(M4, x0, y0, x1, y1)
+        self.rect(M5, x0, y0, x1, y1)
+
     def via1_at(self, xc, yc):
         """One via1 with the least metal round it, taller than wide."""
         self.rect(VIA1, xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
@@ -192,3 +201,21 @@ class Layout:
         self.cuts(VIA3, 0.2, 2.0, x0 + inset + 0.3, y0 + inset + 0.3,
                   x0 + size - inset - 0.3, y0 + size - inset - 0.3)
         self.rect(M4, x0 + inset, y0 + inset, x0 + size - inset, y0 + size - inset)
+
+    def mim_stack(self, x0, y0, width, height, strip=0.6, top_inset=0.0):
+        """A cap_mim_m3_1 under a cap_mim_m3_2 that share the met4 plate. The lower cap's via3 row runs
+        in a strip along its top edge, since no via3 may lie under capm2, and capm2 sits 0.14 um inside
+        the lower cap on its other three sides so that met4 stays over the met3 plate. met5 and its via4s
+        stay top_inset inside capm2, where met4 hides met5's edges from the substrate. The outer plates
+        (met3, met5) are left for the block to join. Returns the capm and capm2 boxes."""
+        lower = (x0, y0, x0 + width, y0 + height + strip)
+        upper = (x0 + 0.14, y0 + 0.14, x0 + width - 0.14, y0 + height)
+        self.rect(CAPM, *lower)
+        self.rect(M3, lower[0] - 0.14, lower[1] - 0.14, lower[2] + 0.14, lower[3] + 0.14)
+        self.cuts(VIA3, 0.2, 0.4, x0 + 0.3, y0 + height + 0.2, x0 + width - 0.3, y0 + height + 0.4)
+        self.rect(M4, *lower)
+        self.rect(CAPM2, *upper)
+        top = (upper[0] + top_inset, upper[1] + top_inset, upper[2] - top_inset, upper[3] - top_inset)
+        self.cuts(VIA4, 0.8, 2.0, top[0] + 0.31, top[1] + 0.31, top[2] - 0.31, top[3] - 0.31)
+        self.rect(M5, *top)
+        return lower, upper

@@ -97,7 +97,7 @@ crossings: control layout
 
 # GUARD RUN
 # Outside CI: the schematic with C_c's plate parasitic and doubled inter-block wire loads
-guard: control
+guard: control layout
 	$(SIGNOFF) sim runs/guard.toml harmonics band --samples 0 -j $(JOBS) --out build/guard
 
 # SETTLING CHECK

@@ -83,12 +83,15 @@ signoff: control layout
 	  echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # DATASHEET
-# A configuration is signed off first only where its report is missing, as in a clean clone.
+# A configuration is signed off first only where its report is missing, as in a clean clone. The whole
+# circuit's run goes first, and every drawn block's run follows.
+RUNS := $(patsubst signoff/%.toml,%,$(filter-out $(LIMITS),$(CONFIGS)))
+
 datasheet: setup control layout
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  report=build/signoff/$$(basename $$config .toml)/report.json; \
 	  test -f $$report || { echo "== $$config"; $(SIGNOFF) run $$config; } || exit 1; done
-	$(PYTHON) -m lodoubler.datasheet --out doc/datasheet.rst
+	$(PYTHON) -m lodoubler.datasheet --out doc/datasheet.rst doubler $(filter-out doubler,$(RUNS))
 
 # CROSSINGS
 # Outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst

@@ -26,9 +26,9 @@ def read_samples(path, rows):
     found = {}
     for row in rows:
         for value in values.get(row, []):
-            settle, sample = SETTLE.search(value.where), SAMPLE.search(value.where)
+            settle, sample = SETTLE.search(value["where"]), SAMPLE.search(value["where"])
             if settle and sample:
-                found[(row, settle.group(1), int(sample.group(1)))] = value.value
+                found[(row, settle.group(1), int(sample.group(1)))] = value["value"]
     return found
 
 

@@ -7,178 +7,177 @@ import numpy
 import pytest
 
 from lodoubler import datasheet
-from lodoubler.datasheet import DatasheetError, Value
+from lodoubler.datasheet import DatasheetError
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-CONFIG = "tests/cases/datasheet_config.toml"
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
-
-def configuration():
-    return datasheet.read_configuration(CONFIG, ROOT)
-
-
-def summaries(values_file):
-    values = datasheet.read_values(CASES / values_file)
-    pending = datasheet.read_pending(CASES / "datasheet_pending")
-    return {summary.row.name: summary for summary in
-            datasheet.summarize_configuration(configuration(), values, pending, lambda row: "schematic")}
-
-
-def values(*numbers, corner="tt"):
-    return [Value(f"{corner} sample {index}", corner, number, "mV") for index, number in enumerate(numbers, 1)]
-
-
-# CONFIGURATION
-
-def test_configuration_reads_included_rows_first():
-    read = configuration()
-    assert [row.name for row in read.rows] == [
-        "h2_output", "fundamental_rejection", "supply_current", "model_agreement", "phase_noise_floor",
-        "pair_overdrive"]
-    assert [row.locked for row in read.rows] == [True] * 5 + [False]
-    assert [corner["name"] for corner in read.corners] == ["tt", "ss_hot"]
-    assert read.extracted == {"core", "gain"}
-
-
-# VALUES
-
-def test_values_are_read_by_row():
-    read = datasheet.read_values(CASES / "datasheet_values.csv")
-    assert [item.value for item in read["fundamental_rejection"]] == [28.3, 26.2, 26.8, 22.6]
-    assert read["fundamental_rejection"][3].corner == "ss_hot"
-    assert read["fundamental_rejection"][3].where == "ss_hot sample 2"
-
-
-def test_garbled_value_fails_with_its_line():
-    with pytest.raises(DatasheetError, match=r"datasheet_values_garbled.csv:3: '54.O'"):
-        datasheet.read_values(CASES / "datasheet_values_garbled.csv")
+# A small run in the form that signoff leaves in build/signoff/NAME, made up for these tests.
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| second harmonic at out | at least 50 | 54 | mV | ss_hot | 54 | 71.3 | met on the schematic |
+| h2 over h1, worst sample | at least 22 | 22.6 | dB | ss_hot sample 2 | 22.6 | 28.3 | met on the schematic |
+| pair overdrive | at least 0.165, at most 0.21 | 0.171 | V | ss_hot | 0.171 | 0.176 | met on the schematic |
+| phase-noise floor | at most -135 | -130.5 | dBc/Hz | ss_hot | -131.9 | -130.5 | missed on the schematic (stretch) |
+"""
+VALUES = """row,where,value,unit,netlist
+h2_output,tt,71.3,mV,schematic
+h2_output,ss_hot,54.0,mV,schematic
+fundamental_rejection,tt sample 1,28.3,dB,schematic
+fundamental_rejection,tt sample 2,26.2,dB,schematic
+fundamental_rejection,ss_hot sample 1,26.8,dB,schematic
+fundamental_rejection,ss_hot sample 2,22.6,dB,schematic
+pair_overdrive,tt,0.176,V,schematic
+pair_overdrive,ss_hot,0.171,V,schematic
+phase_noise_floor,tt,-131.9,dBc/Hz,schematic
+phase_noise_floor,ss_hot,-130.5,dBc/Hz,schematic
+"""
+FIGURES = {"h2_output": 54.0, "fundamental_rejection": 22.6, "pair_overdrive": 0.171, "phase_noise_floor": -130.5}
+REPORT = {
+    "name": "case", "verdict": "PASS", "not_run": [], "inputs": {},
+    "figures": {f"spec.{name}": value for name, value in FIGURES.items()} | {"gain.area_um2": 900.0},
+    "checks": {
+        "spec": {"status": "pass", "items": [
+            {"name": "h2_output", "status": "pass", "text": "54 mV (at least 50) at ss_hot; 2 values from 54 to 71.3"},
+            {"name": "fundamental_rejection", "status": "pass",
+             "text": "22.6 dB (at least 22) at ss_hot sample 2; 4 values from 22.6 to 28.3"},
+            {"name": "pair_overdrive", "status": "pass",
+             "text": "0.171 V (at least 0.165, at most 0.21) at ss_hot; 2 values from 0.171 to 0.176"}],
+            "notes": ["stretch row phase_noise_floor, missed on the schematic: -130.5 dBc/Hz (at most -135) at ss_hot; "
+                      "2 values from -131.9 to -130.5, 2 outside"]},
+        "lvs": {"status": "pass", "items": [{"name": "gain", "status": "pass", "text": "match"}]}},
+}
 
 
-@pytest.mark.parametrize("text", [
+def make_run(folder, table=TABLE, values=VALUES, report=None):
+    (folder / "spec" / "harmonics" / "tt").mkdir(parents=True)
+    (folder / "netlists").mkdir()
+    (folder / "report.json").write_text(json.dumps(report or REPORT))
+    (folder / "spec" / "table.md").write_text(table)
+    (folder / "spec" / "values.csv").write_text(values)
+    (folder / "netlists" / "gain.spice").write_text("")
+    (folder / "netlists" / "bias.schematic.spice").write_text("")
+    (folder / "spec" / "harmonics" / "tt" / "cells.spice").write_text(".subckt gain a\n.ends\n.SUBCKT bias b\n.ends\n")
+    return folder
+
+
+def read(tmp_path, **changes):
+    return datasheet.read_run(make_run(tmp_path / "case", **changes), tmp_path)
+
+
+# ROWS
+
+def test_rows_come_in_the_report_order_with_typical_and_worst(tmp_path):
+    rows = {row["name"]: row for row in read(tmp_path)["rows"]}
+    assert list(rows) == list(FIGURES)
+    rejection = rows["fundamental_rejection"]
+    assert (rejection["typical"]["value"], rejection["typical"]["where"]) == (26.2, "tt sample 2")
+    assert (rejection["worst"]["value"], rejection["worst"]["where"]) == (22.6, "ss_hot sample 2")
+    assert (rejection["minimum"], rejection["maximum"], rejection["status"]) == (22, None, "met")
+    assert (rows["pair_overdrive"]["minimum"], rows["pair_overdrive"]["maximum"]) == (0.165, 0.21)
+    assert (rows["phase_noise_floor"]["status"], rows["phase_noise_floor"]["stretch"]) == ("missed", True)
+
+
+def test_run_gives_corners_cells_and_drawn_cells(tmp_path):
+    run = read(tmp_path)
+    assert run["corners"] == ["tt", "ss_hot"]
+    assert run["benches"] == {"harmonics": [["gain"], ["bias"]]}
+    assert run["drawn"] == ["gain"]
+
+
+def test_garbled_value_fails_with_its_line(tmp_path):
+    with pytest.raises(DatasheetError, match=r"values.csv:3: '54.O' is not a finite number"):
+        read(tmp_path, values=VALUES.replace("54.0", "54.O"))
+
+
+@pytest.mark.parametrize("values", [
     "",
-    "row,where,value\nh2_output,tt,71.3\n",
-    "row,where,value,unit,netlist\nh2_output,tt,71.3,mV\n",
-    "row,where,value,unit,netlist\nh2_output,tt,nan,mV,schematic\n",
-    "row,where,value,unit,netlist\nh2_output,,71.3,mV,schematic\n",
+    VALUES.replace("row,where,value,unit,netlist", "row,where,value"),
+    VALUES.replace("71.3,mV,schematic", "71.3,mV"),
+    VALUES.replace("71.3", "nan"),
+    VALUES.replace("h2_output,tt,", "h2_output,,"),
 ], ids=["empty", "header", "short line", "nan", "no corner"])
-def test_bad_values_fail(tmp_path, text):
-    path = tmp_path / "values.csv"
-    path.write_text(text)
-    with pytest.raises(DatasheetError):
-        datasheet.read_values(path)
+def test_bad_values_fail(tmp_path, values):
+    with pytest.raises(DatasheetError, match="values.csv"):
+        read(tmp_path, values=values)
 
 
 def test_missing_values_file_fails(tmp_path):
+    folder = make_run(tmp_path / "case")
+    (folder / "spec" / "values.csv").unlink()
     with pytest.raises(DatasheetError, match="values.csv: no such file"):
-        datasheet.read_values(tmp_path / "values.csv")
+        datasheet.read_run(folder, tmp_path)
 
 
-def test_missing_row_fails():
-    with pytest.raises(DatasheetError, match="row supply_current: no figure"):
-        summaries("datasheet_values_missing_row.csv")
+def test_missing_row_fails(tmp_path):
+    values = "\n".join(line for line in VALUES.splitlines() if not line.startswith("pair_overdrive")) + "\n"
+    with pytest.raises(DatasheetError, match="0 values of row pair_overdrive"):
+        read(tmp_path, values=values)
 
 
-def test_pending_row_without_figure_is_not_measured():
-    summary = summaries("datasheet_values.csv")["model_agreement"]
-    assert summary.status == "not measured"
-    assert summary.pending == "the error model is not built yet"
+def test_missing_corner_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="1 values of row h2_output"):
+        read(tmp_path, values=VALUES.replace("h2_output,ss_hot,54.0,mV,schematic\n", ""))
 
 
-def test_row_missing_a_corner_fails():
-    row = configuration().rows[0]
-    with pytest.raises(DatasheetError, match="1 values, expected 2"):
-        datasheet.summarize(row, [Value("tt", "tt", 71.3, "mV")], ["tt", "ss_hot"], "schematic")
+def test_row_in_no_report_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="different rows"):
+        read(tmp_path, values=VALUES + "h2_outptu,tt,71.3,mV,schematic\n")
 
 
-def test_row_with_wrong_unit_fails():
-    row = configuration().rows[0]
-    items = [Value("tt", "tt", 71.3, "mV"), Value("ss_hot", "ss_hot", 54.0, "V")]
-    with pytest.raises(DatasheetError, match="unit 'V'"):
-        datasheet.summarize(row, items, ["tt", "ss_hot"], "schematic")
+def test_wrong_unit_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="row h2_output in mV"):
+        read(tmp_path, values=VALUES.replace("54.0,mV", "54.0,V"))
 
 
-def test_row_of_no_configuration_fails():
-    read = {"h2_outptu": [Value("tt", "tt", 71.3, "mV")]}
-    with pytest.raises(DatasheetError, match="h2_outptu"):
-        datasheet.summarize_configuration(configuration(), read, {}, lambda row: "schematic")
+def test_worst_unlike_the_report_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="the worst of row h2_output"):
+        read(tmp_path, values=VALUES.replace("54.0", "53.0"))
 
 
-# WORST AND TYPICAL
-
-def test_worst_of_min_row_either_order():
-    for order in (values(54.0, 71.3), values(71.3, 54.0)):
-        assert datasheet.worst(order, minimum=50).value == 54.0
-
-
-def test_worst_of_max_row_either_order():
-    for order in (values(5.31, 4.97), values(4.97, 5.31)):
-        assert datasheet.worst(order, maximum=6).value == 5.31
-
-
-def test_worst_of_two_sided_row_is_nearer_bound():
-    for order in (values(0.18, 0.205), values(0.205, 0.18)):
-        assert datasheet.worst(order, minimum=0.165, maximum=0.21).value == 0.205
-    for order in (values(0.171, 0.2), values(0.2, 0.171)):
-        assert datasheet.worst(order, minimum=0.165, maximum=0.21).value == 0.171
-
-
-def test_summary_of_sample_row():
-    summary = summaries("datasheet_values.csv")["fundamental_rejection"]
-    assert (summary.typical.value, summary.typical.where) == (26.2, "tt sample 2")
-    assert (summary.worst.value, summary.worst.where) == (22.6, "ss_hot sample 2")
-    assert summary.status == "met"
-
-
-def test_missed_stretch_row_says_so():
-    summary = summaries("datasheet_values.csv")["phase_noise_floor"]
-    assert summary.worst.value == -130.5
-    assert summary.status == "missed (stretch)"
-
-
-def test_missed_row():
-    row = configuration().rows[0]
-    items = [Value("tt", "tt", 71.3, "mV"), Value("ss_hot", "ss_hot", 49.9, "mV")]
-    assert datasheet.summarize(row, items, ["tt", "ss_hot"], "schematic").status == "missed"
-
-
-# SOURCES
-
-def test_source_labels():
-    cells = ["control", "bias", "core", "gain", "buffer"]
-    assert datasheet.source_label(set(cells), cells, {"core", "gain"}) == (
-        "extracted core and gain stage, schematic control, bias and buffer")
-    assert datasheet.source_label({"core"}, cells, {"core", "gain"}) == "extracted layout"
-    assert datasheet.source_label({"bias"}, cells, {"core", "gain"}) == "schematic"
-
-
-def test_bench_cells_come_from_its_runs(tmp_path):
-    folder = tmp_path / "spec" / "pair_lod" / "tt_sample_1"
-    folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(".subckt core a b\n.ends\n.SUBCKT sky130_fd_sc_hd__inv_1 A Y\n.ends\n")
-    assert datasheet.bench_cells(tmp_path, "pair_lod", ["bias", "core"]) == {"core"}
-    with pytest.raises(DatasheetError, match="no run"):
-        datasheet.bench_cells(tmp_path, "harmonics", ["bias", "core"])
+def test_garbled_limit_fails(tmp_path):
+    with pytest.raises(DatasheetError, match=r"table.md:3: limit 'at leas 50' is garbled"):
+        read(tmp_path, table=TABLE.replace("at least 50", "at leas 50"))
 
 
 # REPORT
 
-def test_partial_run_fails(tmp_path):
-    (tmp_path / "report.json").write_text(json.dumps({"verdict": "PARTIAL", "not_run": ["spec"]}))
-    with pytest.raises(DatasheetError, match="whole run"):
-        datasheet.read_report(tmp_path)
-
-
 def test_missing_report_fails(tmp_path):
+    folder = make_run(tmp_path / "case")
+    (folder / "report.json").unlink()
     with pytest.raises(DatasheetError, match="report.json: no such file"):
-        datasheet.read_report(tmp_path)
+        datasheet.read_run(folder, tmp_path)
+
+
+def test_partial_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="whole run"):
+        read(tmp_path, report=REPORT | {"verdict": "PARTIAL", "not_run": ["spec"]})
+
+
+def test_garbled_report_fails(tmp_path):
+    folder = make_run(tmp_path / "case")
+    (folder / "report.json").write_text('{"verdict": "PASS",')
+    with pytest.raises(DatasheetError, match="report.json: garbled JSON"):
+        datasheet.read_run(folder, tmp_path)
+
+
+def test_report_without_a_row_fails(tmp_path):
+    checks = REPORT["checks"] | {"spec": REPORT["checks"]["spec"] | {"notes": []}}
+    with pytest.raises(DatasheetError, match="no row phase_noise_floor"):
+        read(tmp_path, report=REPORT | {"checks": checks})
 
 
 # ERROR MODEL
 
+def read_models(folder):
+    models = {}
+    for corner in CORNERS:
+        models[corner] = datasheet.read_model(folder / corner / "model.json", corner, next(iter(models.values()), {}))
+    return models
+
+
 def test_model_is_read_at_every_corner():
-    models = datasheet.read_model(CASES / "datasheet_model", CORNERS)
+    models = read_models(CASES / "datasheet_model")
     assert models["ss_hot"]["h2_model_mv"] == 53.1
     assert models["ff_hot"]["limits"]["phase_deg"] == pytest.approx(6.6)
     assert models["tt"]["budget"][0]["rejection_db"] == 32.0
@@ -188,80 +187,77 @@ def test_missing_model_fails_with_its_name(tmp_path):
     shutil.copytree(CASES / "datasheet_model", tmp_path / "model")
     (tmp_path / "model" / "ss_hot" / "model.json").unlink()
     with pytest.raises(DatasheetError, match=r"model/ss_hot/model.json: no such file"):
-        datasheet.read_model(tmp_path / "model", CORNERS)
+        read_models(tmp_path / "model")
 
 
 @pytest.mark.parametrize("change", [
     lambda data: data.pop("budget"),
     lambda data: data["limits"].pop("beta_pct"),
     lambda data: data.update(h2_error_db="0.1"),
+    lambda data: data.update(h2_error_db=math.inf),
     lambda data: data.update(corner="tt"),
     lambda data: data["parameters"].reverse(),
-], ids=["no budget", "no beta limit", "text for a number", "wrong corner", "parameters differ"])
+], ids=["no budget", "no beta limit", "text for a number", "infinite", "wrong corner", "parameters differ"])
 def test_garbled_model_fails(tmp_path, change):
     shutil.copytree(CASES / "datasheet_model", tmp_path / "model")
     path = tmp_path / "model" / "ff_cold" / "model.json"
     data = json.loads(path.read_text())
     change(data)
-    path.write_text(json.dumps(data))
+    path.write_text(json.dumps(data, allow_nan=True))
     with pytest.raises(DatasheetError, match="ff_cold"):
-        datasheet.read_model(tmp_path / "model", CORNERS)
+        read_models(tmp_path / "model")
 
 
 # RECORDS
 
-BAND_POST = "python3 -m lodoubler.band --periods 8 $SIGNOFF_DIR/band_0.8e9:0.8e9 $SIGNOFF_DIR/band_1.2e9:1.2e9"
-HARMONICS_POST = "python3 -m lodoubler.spectrum $SIGNOFF_DIR/harmonics.dat --f0 1.2e9 --periods 8"
+POSTS = {
+    "harmonics": "python3 -m lodoubler.spectrum $SIGNOFF_DIR/harmonics.dat --f0 1.2e9 --periods 8",
+    "startup": "python3 -m lodoubler.settling --record $SIGNOFF_DIR/startup.dat --reference $SIGNOFF_DIR/reference.dat "
+               "--vectors 1 --window 1e-6:10e-6",
+    "noise": "python3 -m lodoubler.phasenoise --offset 10e6",
+}
 
 
-def bench_configuration(**posts):
-    benches = {name: {"name": name, "deck": f"benches/{name}.sp", "post": post} for name, post in posts.items()}
-    return datasheet.Configuration(pathlib.Path("case.toml"), "case", "models", [{"name": "tt"}], [], benches,
-                                   [], set())
+def make_records(folder, harmonics=True):
+    for bench, line in POSTS.items():
+        (folder / "spec" / bench / "tt").mkdir(parents=True)
+        (folder / "spec" / bench / "tt" / "post.log.cmd").write_text(f"cd /project && bash -e -c '{line}'\n")
+    (folder / "spec" / "band" / "tt").mkdir(parents=True)
+    (folder / "spec" / "band" / "tt" / "post.log").write_text("h2 at 0.8 GHz input: 90 mV\nh2 at 1.2 GHz input: 70 mV\n")
+    time = numpy.arange(0, 12 / 1.2e9, 1 / (1.2e9 * 200))
+    if harmonics:
+        level = 0.8 + 0.002 * numpy.cos(2 * math.pi * 1.2e9 * time) + 0.07 * numpy.cos(4 * math.pi * 1.2e9 * time)
+        numpy.savetxt(folder / "spec" / "harmonics" / "tt" / "harmonics.dat", numpy.column_stack([time, level]))
+    for name, value in (("startup.dat", 1.0), ("reference.dat", 1.0)):
+        numpy.savetxt(folder / "spec" / "startup" / "tt" / name, numpy.column_stack([time, time * 0 + value]))
 
 
-def write_tone(path, f0, tones):
-    time = numpy.arange(0, 12 / f0, 1 / (f0 * 200))
-    value = sum(amplitude * numpy.cos(2 * math.pi * order * f0 * time + 0.3 * order)
-                for order, amplitude in tones.items())
-    path.parent.mkdir(parents=True, exist_ok=True)
-    numpy.savetxt(path, numpy.column_stack([time, value]))
+def test_records_are_read_as_the_post_lines_name_them(tmp_path):
+    make_records(tmp_path)
+    records = datasheet.read_records(tmp_path, ["tt"])
+    assert records["band"] == {"tt": [(0.8e9, 90.0), (1.2e9, 70.0)]}
+    assert (records["f0"], records["offset"]) == (1.2e9, 10e6)
+    assert list(records["tones"][:3]) == pytest.approx([0.8, 0.002, 0.07], rel=1e-2)
+    assert records["startup"][3:] == ([(1e-6, 10e-6)], 0.02)
 
 
-def test_band_levels_are_h2_in_millivolts(tmp_path):
-    for name, f0, level in (("band_0.8e9", 0.8e9, 0.09), ("band_1.2e9", 1.2e9, 0.07)):
-        write_tone(tmp_path / "spec" / "band" / "tt" / name, f0, {0: 0.8, 1: 0.002, 2: level, 3: 0.001, 4: 0.0005})
-    levels = datasheet.band_levels(tmp_path, bench_configuration(band=BAND_POST), ["tt"])
-    assert [f0 for f0, _ in levels["tt"]] == [0.8e9, 1.2e9]
-    assert [level for _, level in levels["tt"]] == pytest.approx([90, 70], rel=5e-3)
+def test_missing_record_fails(tmp_path):
+    make_records(tmp_path, harmonics=False)
+    with pytest.raises(DatasheetError, match="harmonics.dat: no such record"):
+        datasheet.read_records(tmp_path, ["tt"])
 
 
-def test_spectrum_at_tt_keeps_harmonic_order(tmp_path):
-    write_tone(tmp_path / "spec" / "harmonics" / "tt" / "harmonics.dat", 1.2e9,
-               {0: 0.8, 1: 0.001, 2: 0.07, 3: 0.00003, 4: 0.0007})
-    f0, tones = datasheet.spectrum_tt(tmp_path, bench_configuration(harmonics=HARMONICS_POST))
-    assert f0 == 1.2e9
-    assert list(tones) == pytest.approx([0.8, 0.001, 0.07, 0.00003, 0.0007], rel=1e-2)
+def test_missing_band_corner_fails(tmp_path):
+    make_records(tmp_path)
+    with pytest.raises(DatasheetError, match="band/ss_hot/post.log: no such file"):
+        datasheet.read_records(tmp_path, ["tt", "ss_hot"])
 
 
-def test_missing_band_record_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="band_0.8e9: no such record"):
-        datasheet.band_levels(tmp_path, bench_configuration(band=BAND_POST), ["tt"])
+# PICTURES
 
-
-def test_bench_without_post_line_fails():
-    with pytest.raises(DatasheetError, match="no post line"):
-        datasheet.spectrum_tt(pathlib.Path("."), bench_configuration())
-
-
-# PLOTS
-
-def test_plot_is_small_and_repeatable(tmp_path):
-    levels = {"tt": [(0.8e9, 89.7), (1.25e9, 68.9)], "ss_hot": [(0.8e9, 77.9), (1.25e9, 51.3)]}
-    first, second = tmp_path / "first.png", tmp_path / "second.png"
-    datasheet.plot_band(levels, 50, first)
-    datasheet.plot_band(levels, 50, second)
-    assert first.read_bytes() == second.read_bytes()
-    header = first.read_bytes()[16:24]
-    assert (int.from_bytes(header[:4], "big"), int.from_bytes(header[4:], "big")) == (640, 400)
-    assert first.stat().st_size < 100_000
+def test_missing_picture_of_a_drawn_cell_fails(tmp_path):
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "layout_core.png").write_bytes(b"")
+    assert datasheet.find_pictures(tmp_path, [{"drawn": ["core"]}]) == [tmp_path / "doc" / "layout_core.png"]
+    with pytest.raises(DatasheetError, match="layout_gain.png: no picture of a drawn cell"):
+        datasheet.find_pictures(tmp_path, [{"drawn": ["core"]}, {"drawn": ["gain"]}])

@@ -1,11 +1,16 @@
-.. Generated from doc/datasheet.rst.in by python3 -m lodoubler.datasheet (make datasheet), from the last whole ``signoff run signoff/doubler.toml``, ``signoff run signoff/core.toml`` and ``signoff run signoff/gain.toml``, read in build/signoff. The plots doc/datasheet_band.png doc/datasheet_spectrum.png doc/datasheet_rejection.png doc/datasheet_startup.png are generated with it.
+.. Generated from doc/datasheet.rst.in by python3 -m lodoubler.datasheet (make datasheet), with the
+   plots datasheet_*.png, from the sign-off runs doubler, core, gain.
 
 LO frequency doubler
 ====================
 
-The doubler takes a differential LO of 0.8 to 1.25 GHz and delivers its second harmonic, single-ended, to the LO buffer of a 2.4 GHz mixer. It is built on SKY130 from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, and it has no tuned network.
-
-A source-coupled NMOS pair with its drains at vdd stays in saturation, and its joined source (src) carries a term in the square of the input. A cascoded common-source stage, AC-coupled from src, amplifies that term, and a source follower drives the load. Nothing rectifies, and only mismatch and input imbalance let the fundamental through. A beta-multiplier bias feeds each stage with a current, and a small combinational block turns the power-down and trim pins into the tail's segment enables and the bias enable.
+The doubler takes a differential LO of 0.8 to 1.25 GHz and delivers its second harmonic, single-ended, to
+the LO buffer of a 2.4 GHz mixer. It is built on SKY130 from nfet_01v8, pfet_01v8, res_high_po and
+cap_mim_m3_1, and it has no tuned network. The joined source (src) of a source-coupled NMOS pair
+carries a term in the square of the input. A cascoded common-source stage, AC-coupled from src,
+amplifies that term, and a source follower drives the load. Nothing rectifies, so only mismatch
+and input imbalance let the fundamental through. A beta-multiplier bias feeds each stage, and a
+small combinational block turns pd and trim into the tail's segment enables and the bias enable.
 
 ::
 
@@ -18,8 +23,8 @@ A source-coupled NMOS pair with its drains at vdd stays in saturation, and its j
                                   replica                   replica
     pd, trim[2:0] ── CONTROL ── seg_en[6:0], bias_en ── BIAS ── i_core, i_gain, i_buf
 
-Pins
-----
+Pins and operating conditions
+-----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -32,19 +37,19 @@ Pins
    * - lo_p, lo_n
      - input
      - LO, differential
-     - 100 mV peak a side at 1.1 V common mode, from a balanced 100 Ohm source
+     - 100 mV peak a side at 1.1 V, 100 Ohm source
    * - out
      - output
      - second harmonic of the LO
-     - 0.83 V DC at tt (harmonics testbench), drives 100 fF
+     - 0.83 V DC at tt, drives 100 fF
    * - pd
      - input
-     - power-down, active high, which turns every branch off and pulls the gate lines to their rails
+     - power-down, active high, every branch off and the gate lines at their rails
      - 0 V or vdd
    * - trim[2:0]
      - input
-     - tail trim, code k turns on k of the 7 switched tail units
-     - 0 V or vdd, code 4 by default
+     - tail trim; code k turns on k of the 7 switched tail units
+     - code 4
    * - vdd
      - supply
      - supply
@@ -54,74 +59,64 @@ Pins
      - ground
      - 0 V
 
-Operating conditions
---------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Condition
-     - Range
-   * - supply
-     - 1.62 to 1.98 V
-   * - temperature
-     - -40 to 85 C
-   * - LO frequency
-     - 0.8 to 1.25 GHz
-   * - LO level
-     - 100 mV peak a side at 1.1 V common mode
-   * - LO source
-     - balanced, 100 Ohm differential
-   * - load at out
-     - 100 fF
-   * - trim code
-     - 4, at which every row except the trim rows is judged
-
-We sign off at these corners, which the first line of each corner's decks states:
+The LO is balanced and runs from 0.8 to 1.25 GHz. Every row except the trim rows is judged at trim code
+4. We sign off at these corners, from the specification that the whole circuit's run included:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Devices
-     - Supply
-     - Temperature
-     - Resistors and capacitors
+     - Supply (V)
+     - Temperature (C)
+     - Resistors
+     - Capacitors
    * - tt
      - tt
-     - 1.8 V
-     - 27 C
+     - 1.8
+     - 27
+     - nominal
      - nominal
    * - ss_cold
      - ss
-     - 1.62 V
-     - -40 C
+     - 1.62
+     - -40
+     - high
      - high
    * - ss_hot
      - ss
-     - 1.62 V
-     - 85 C
+     - 1.62
+     - 85
+     - high
      - high
    * - ff_cold
      - ff
-     - 1.98 V
-     - -40 C
+     - 1.98
+     - -40
+     - low
      - low
    * - ff_hot
      - ff
-     - 1.98 V
-     - 85 C
+     - 1.98
+     - 85
+     - low
      - low
 
 Performance
 -----------
 
-The figures come from the last whole ``signoff run signoff/doubler.toml``, ``signoff run signoff/core.toml`` and ``signoff run signoff/gain.toml``, whose verdicts were PASS, PASS and PASS. Note that blocks/buffer.spice and blocks/gain.spice changed after the doubler run, which read the earlier files. Note that blocks/gain.spice changed after the core run, which read the earlier files. Note that blocks/buffer.spice and blocks/gain.spice changed after the gain run, which read the earlier files.
-
-Rows over mismatch take 30 fixed-seed samples at each of their corners. Typical is the figure at tt, or the worst of the samples or trim codes at tt. Worst is the figure with the least margin over every run of the row, and At names that run. Stretch rows gate nothing.
-
-Netlist is signoff's label of a row's runs. It writes schematic where a cell in them was simulated from its schematic, configured where the whole circuit's run simulated no schematic cell, and layout in a drawn block's run. The runs record which cells each testbench simulated, but not which testbench a row comes from, so the testbenches are listed after the rows. In the whole circuit every testbench that contains the core or the gain stage simulates its extracted layout (capacitance only). The bias, the buffer and the control logic are schematics, with estimated loads on the wires between blocks. The drawn blocks' own rows run one block from its extracted layout, fed by the bias block's schematic and loaded by the next stage's.
+The figures come from the last whole runs of doubler, core, gain,
+whose verdicts were PASS, PASS, PASS.
+The doubler run read blocks/buffer.spice, blocks/gain.spice before their last change.
+The core run read blocks/gain.spice before their last change.
+The gain run read blocks/buffer.spice, blocks/gain.spice before their last change.
+Rows over mismatch take 30
+fixed-seed samples at each of their corners. Typical is the figure at tt, or the worst of the
+samples or trim codes at tt. Worst is the figure with the least margin, and At names its run.
+Stretch rows gate nothing. Netlist is signoff's label of a row's runs: schematic where a cell was
+simulated from its schematic, configured where the whole circuit's run simulated no schematic cell,
+and layout in a drawn block's run. Wires between blocks carry estimated loads, and a drawn block's
+own rows are fed by the bias block's schematic and loaded by the next stage's.
 
 Whole circuit
 ~~~~~~~~~~~~~
@@ -275,7 +270,7 @@ Whole circuit
    * - ``pair_overdrive``
 
        pair overdrive Vov0 at the operating point, held by the tail law
-     - 0.165 to 0.21 V
+     - at least 0.165, at most 0.21 V
      - 0.1673 V
      - 0.1673 V
      - tt
@@ -515,15 +510,15 @@ Drawn block, core
    * - ``pair_lod_offset``
 
        systematic threshold difference between the pair's sides from the diffusion length of every drawn finger
-     - -0.3 to 0.3 mV
+     - at least -0.3, at most 0.3 mV
      - -1.11e-13 mV
      - -1.11e-13 mV
      - tt
      - met
      - layout
 
-Drawn block, gain stage
-~~~~~~~~~~~~~~~~~~~~~~~
+Drawn block, gain
+~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -549,80 +544,104 @@ Drawn block, gain stage
 Testbenches
 ~~~~~~~~~~~
 
+Each testbench simulated these cells from their extracted layouts (capacitance only) or from their
+schematics. The control benches run the RTL and the gate-level netlist in Icarus (control_bench)
+and take the control block through the flow (control_flow).
+
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Testbench
-     - Simulated
+     - Extracted
+     - Schematic
    * - doubler
      - band
-     - extracted core and gain stage, schematic bias, buffer and control
+     - core, gain
+     - bias, buffer, control
    * - doubler
      - control_bench
-     - RTL and gate-level netlist in Icarus
+     - 
+     - 
    * - doubler
      - control_flow
-     - routed control block
+     - 
+     - 
    * - doubler
      - gain_ac
-     - extracted core and gain stage, schematic bias, buffer and control
+     - core, gain
+     - bias, buffer, control
    * - doubler
      - gain_stage
-     - extracted gain stage, schematic bias and buffer
+     - gain
+     - bias, buffer
    * - doubler
      - harmonics
-     - extracted core and gain stage, schematic bias, buffer and control
+     - core, gain
+     - bias, buffer, control
    * - doubler
      - model
-     - extracted core and gain stage, schematic bias, buffer and control
+     - core, gain
+     - bias, buffer, control
    * - doubler
      - noise
-     - extracted core and gain stage, schematic bias, buffer and control
+     - core, gain
+     - bias, buffer, control
    * - doubler
      - pair_dc
-     - extracted core and gain stage, schematic bias, buffer and control
+     - core, gain
+     - bias, buffer, control
    * - doubler
      - pair_lod
-     - extracted layout
+     - core
+     - 
    * - doubler
      - startup
-     - extracted core and gain stage, schematic bias, buffer and control
+     - core, gain
+     - bias, buffer, control
    * - core
      - core_h2
-     - extracted layout
+     - core
+     - 
    * - core
      - pair_lod
-     - extracted layout
+     - core
+     - 
    * - gain
      - gain_stage
-     - extracted layout
+     - gain
+     - 
 
 Plots
 ~~~~~
 
 .. figure:: datasheet_band.png
 
-   Second harmonic at out against the LO frequency at the 5 corners, from the band testbench's records (extracted core and gain stage, schematic bias, buffer and control). The dashed line is the limit of h2_output.
+   Second harmonic at out against the LO frequency at each corner, from the band testbench.
+   The dashed line is the limit of h2_output.
 
 .. figure:: datasheet_spectrum.png
 
-   Harmonics at out at tt with a 1.2 GHz LO and no mismatch, from the harmonics testbench's record (extracted core and gain stage, schematic bias, buffer and control).
+   Harmonics at out at tt with a 1.2 GHz LO and no mismatch, from the harmonics
+   testbench.
 
 .. figure:: datasheet_rejection.png
 
-   Fundamental rejection of the mismatch samples at each corner, from the harmonics testbench (extracted core and gain stage, schematic bias, buffer and control). The dashed line is the limit.
+   Fundamental rejection of the mismatch samples at each corner, from the harmonics
+   testbench. The dashed line is the limit.
 
 .. figure:: datasheet_startup.png
 
-   Bias currents at tt against their live operating point, after the supply ramp and after pd is released, from the startup testbench (extracted core and gain stage, schematic bias, buffer and control). The band is ±2%, and the dotted line is the limit of bias_settling.
+   Bias currents at tt against their live operating point after the supply ramp and
+   after pd is released, from the startup testbench. The band is ±2%, and the dotted line is the
+   limit of bias_settling.
 
 Error model
 -----------
 
-The error model (lodoubler/model.py) takes its parameters from block simulations at each corner, in the model testbench of the whole circuit's run (extracted core and gain stage, schematic bias, buffer and control), and predicts the second harmonic and the rejection. Its figures are read from build/signoff/doubler/spec/model. Every figure in this section is from the model, except the transistors' h2, which is from the harmonics testbench (extracted core and gain stage, schematic bias, buffer and control).
-
-Parameters:
+The error model (lodoubler/model.py) takes its parameters from block simulations in the model
+testbench at each corner, and predicts the second harmonic and the rejection. Every figure here is
+the model's except the transistors' h2, from the harmonics testbench. Parameters:
 
 .. list-table::
    :header-rows: 1
@@ -732,7 +751,7 @@ Parameters:
      - 0.9007
      - follower, drn to out into 100 fF with the top level's wire loads, at 2.4 GHz
 
-Agreement with the transistors:
+Agreement with the transistors, where ``model_agreement`` allows at most 1.5 dB:
 
 .. list-table::
    :header-rows: 1
@@ -762,9 +781,8 @@ Agreement with the transistors:
      - 81.36
      - 0.1641
 
-The limit of ``model_agreement`` is at most 1.5 dB.
-
-Each imbalance below, alone, brings the fundamental rejection at out down to the 22 dB limit:
+Each imbalance below, alone, brings the fundamental rejection at out down to its limit,
+at least 22 dB:
 
 .. list-table::
    :header-rows: 1
@@ -773,7 +791,7 @@ Each imbalance below, alone, brings the fundamental rejection at out down to the
      - Amplitude (dB)
      - Phase (degrees)
      - Pair offset (mV)
-     - Beta mismatch (%)
+     - Beta (%)
    * - tt
      - 0.1554
      - 1.022
@@ -800,18 +818,18 @@ Each imbalance below, alone, brings the fundamental rejection at out down to the
      - 2.979
      - 1.97
 
-The budget gives the rejection that each error alone leaves, at each corner:
+The budget gives the rejection in dB that each error alone leaves at each corner:
 
 .. list-table::
    :header-rows: 1
 
    * - Error
      - Value
-     - tt (dB)
-     - ss_cold (dB)
-     - ss_hot (dB)
-     - ff_cold (dB)
-     - ff_hot (dB)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
    * - amplitude imbalance
      - 0.05 dB
      - 31.85
@@ -900,74 +918,63 @@ The budget gives the rejection that each error alone leaves, at each corner:
 Phase noise
 -----------
 
-The additive phase-noise floor at out, 10 MHz from the carrier, comes from the noise testbench (extracted core and gain stage, schematic bias, buffer and control). It is a linear .noise estimate at the operating point without the LO, and it misses the noise that the squaring folds onto the carrier. ``phase_noise_floor`` is a stretch row with a limit of at most -135 dBc/Hz, and it is missed (worst -131.6 dBc/Hz at ss_hot).
+The additive phase-noise floor at out, 10 MHz from the carrier, comes
+from the noise testbench. It is a linear .noise estimate at the operating point without the LO, and
+it misses the noise that the squaring folds onto the carrier. ``phase_noise_floor`` is
+missed (stretch) against at most -135 dBc/Hz. Doubling adds
+6.02 dB to the LO's phase noise, and the floor adds to that as power. The floor and the output
+phase noise for four LO levels, all in dBc/Hz:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Floor (dBc/Hz)
+     - Floor
+     - LO -155
+     - LO -145
+     - LO -135
+     - LO -125
    * - tt
      - -133.2
+     - -133.1
+     - -132.2
+     - -127.6
+     - -118.8
    * - ss_cold
      - -134
+     - -133.9
+     - -132.8
+     - -127.8
+     - -118.8
    * - ss_hot
      - -131.6
+     - -131.5
+     - -130.8
+     - -127.1
+     - -118.7
    * - ff_cold
      - -134.8
+     - -134.6
+     - -133.4
+     - -128.0
+     - -118.9
    * - ff_hot
      - -132.9
-
-Doubling adds 6.02 dB to the LO's phase noise, and the floor adds to that as power (lodoubler.model.doubled_phase_noise_dbc). Output phase noise at each corner, for some LO levels at 10 MHz:
-
-.. list-table::
-   :header-rows: 1
-
-   * - LO (dBc/Hz)
-     - tt (dBc/Hz)
-     - ss_cold (dBc/Hz)
-     - ss_hot (dBc/Hz)
-     - ff_cold (dBc/Hz)
-     - ff_hot (dBc/Hz)
-   * - -155
-     - -133.1
-     - -133.9
-     - -131.5
-     - -134.6
      - -132.7
-   * - -145
-     - -132.2
-     - -132.8
-     - -130.8
-     - -133.4
      - -131.9
-   * - -135
-     - -127.6
-     - -127.8
-     - -127.1
-     - -128.0
      - -127.5
-   * - -125
-     - -118.8
-     - -118.8
-     - -118.7
-     - -118.9
      - -118.8
 
 Layout
 ------
 
-``signoff run signoff/core.toml`` gives DRC pass, LVS pass and extraction pass for core.
-
-``signoff run signoff/gain.toml`` gives DRC pass, LVS pass and extraction pass for gain stage.
-
 .. figure:: layout_core.png
 
-   The drawn core (make layout).
+   The drawn core cell (make layout).
 
 .. figure:: layout_gain.png
 
-   The drawn gain stage (make layout).
+   The drawn gain cell (make layout).
 
 Open items
 ----------

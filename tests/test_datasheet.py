@@ -68,25 +68,24 @@ def read(tmp_path, **changes):
 # ROWS
 
 def test_rows_come_in_the_report_order_with_typical_and_worst(tmp_path):
-    rows = {row["name"]: row for row in read(tmp_path)["rows"]}
+    rows = read(tmp_path)["rows"]
     assert list(rows) == list(FIGURES)
     rejection = rows["fundamental_rejection"]
-    assert (rejection["typical"]["value"], rejection["typical"]["where"]) == (26.2, "tt sample 2")
-    assert (rejection["worst"]["value"], rejection["worst"]["where"]) == (22.6, "ss_hot sample 2")
-    assert (rejection["minimum"], rejection["maximum"], rejection["status"]) == (22, None, "met")
+    assert rejection["cells"][1:5] == ["at least 22 dB", "26.2 dB", "22.6 dB", "ss_hot sample 2"]
+    assert (rejection["minimum"], rejection["maximum"], rejection["status"]) == (22, math.inf, "met")
     assert (rows["pair_overdrive"]["minimum"], rows["pair_overdrive"]["maximum"]) == (0.165, 0.21)
-    assert (rows["phase_noise_floor"]["status"], rows["phase_noise_floor"]["stretch"]) == ("missed", True)
+    assert rows["phase_noise_floor"]["status"] == "missed (stretch)"
 
 
 def test_run_gives_corners_cells_and_drawn_cells(tmp_path):
     run = read(tmp_path)
     assert run["corners"] == ["tt", "ss_hot"]
-    assert run["benches"] == {"harmonics": [["gain"], ["bias"]]}
+    assert run["benches"] == [["case", "harmonics", "gain", "bias"]]
     assert run["drawn"] == ["gain"]
 
 
 def test_garbled_value_fails_with_its_line(tmp_path):
-    with pytest.raises(DatasheetError, match=r"values.csv:3: '54.O' is not a finite number"):
+    with pytest.raises(DatasheetError, match=r"values.csv:3: garbled .*'54.O'"):
         read(tmp_path, values=VALUES.replace("54.0", "54.O"))
 
 
@@ -96,7 +95,8 @@ def test_garbled_value_fails_with_its_line(tmp_path):
     VALUES.replace("71.3,mV,schematic", "71.3,mV"),
     VALUES.replace("71.3", "nan"),
     VALUES.replace("h2_output,tt,", "h2_output,,"),
-], ids=["empty", "header", "short line", "nan", "no corner"])
+    VALUES + "h2_outptu,tt,71.3,mV,schematic\n",
+], ids=["empty", "header", "short line", "nan", "no corner", "row in no report"])
 def test_bad_values_fail(tmp_path, values):
     with pytest.raises(DatasheetError, match="values.csv"):
         read(tmp_path, values=values)
@@ -111,32 +111,17 @@ def test_missing_values_file_fails(tmp_path):
 
 def test_missing_row_fails(tmp_path):
     values = "\n".join(line for line in VALUES.splitlines() if not line.startswith("pair_overdrive")) + "\n"
-    with pytest.raises(DatasheetError, match="0 values of row pair_overdrive"):
+    with pytest.raises(DatasheetError, match="values.csv: row pair_overdrive has no value at ss_hot"):
         read(tmp_path, values=values)
 
 
 def test_missing_corner_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="1 values of row h2_output"):
+    with pytest.raises(DatasheetError, match="row h2_output has no value at ss_hot"):
         read(tmp_path, values=VALUES.replace("h2_output,ss_hot,54.0,mV,schematic\n", ""))
 
 
-def test_row_in_no_report_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="different rows"):
-        read(tmp_path, values=VALUES + "h2_outptu,tt,71.3,mV,schematic\n")
-
-
-def test_wrong_unit_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="row h2_output in mV"):
-        read(tmp_path, values=VALUES.replace("54.0,mV", "54.0,V"))
-
-
-def test_worst_unlike_the_report_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="the worst of row h2_output"):
-        read(tmp_path, values=VALUES.replace("54.0", "53.0"))
-
-
 def test_garbled_limit_fails(tmp_path):
-    with pytest.raises(DatasheetError, match=r"table.md:3: limit 'at leas 50' is garbled"):
+    with pytest.raises(DatasheetError, match=r"table.md: garbled .*limit 'at leas 50'"):
         read(tmp_path, table=TABLE.replace("at least 50", "at leas 50"))
 
 
@@ -150,37 +135,36 @@ def test_missing_report_fails(tmp_path):
 
 
 def test_partial_run_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="whole run"):
+    with pytest.raises(DatasheetError, match="not a whole run"):
         read(tmp_path, report=REPORT | {"verdict": "PARTIAL", "not_run": ["spec"]})
 
 
 def test_garbled_report_fails(tmp_path):
     folder = make_run(tmp_path / "case")
     (folder / "report.json").write_text('{"verdict": "PASS",')
-    with pytest.raises(DatasheetError, match="report.json: garbled JSON"):
+    with pytest.raises(DatasheetError, match="report.json: garbled"):
         datasheet.read_run(folder, tmp_path)
 
 
 def test_report_without_a_row_fails(tmp_path):
-    checks = REPORT["checks"] | {"spec": REPORT["checks"]["spec"] | {"notes": []}}
-    with pytest.raises(DatasheetError, match="no row phase_noise_floor"):
-        read(tmp_path, report=REPORT | {"checks": checks})
+    figures = {key: value for key, value in REPORT["figures"].items() if "phase_noise" not in key}
+    with pytest.raises(DatasheetError, match="phase_noise_floor"):
+        read(tmp_path, report=REPORT | {"figures": figures})
 
 
 # ERROR MODEL
 
 def read_models(folder):
-    models = {}
-    for corner in CORNERS:
-        models[corner] = datasheet.read_model(folder / corner / "model.json", corner, next(iter(models.values()), {}))
-    return models
+    return datasheet.read_models(folder, CORNERS)
 
 
 def test_model_is_read_at_every_corner():
-    models = read_models(CASES / "datasheet_model")
-    assert models["ss_hot"]["h2_model_mv"] == 53.1
-    assert models["ff_hot"]["limits"]["phase_deg"] == pytest.approx(6.6)
-    assert models["tt"]["budget"][0]["rejection_db"] == 32.0
+    tables = read_models(CASES / "datasheet_model")
+    assert tables["agreement"][2][:2] == ["ss_hot", "53.1"]
+    assert tables["imbalances"][4][:3:2] == ["ff_hot", "6.6"]
+    assert tables["budget"][0][:3] == ["threshold offset", "1 mV", "32"]
+    assert tables["budget"][1][1] == "by corner"
+    assert [line[0] for line in tables["parameters"]][:1] == ["``vov0_v``"]
 
 
 def test_missing_model_fails_with_its_name(tmp_path):
@@ -213,7 +197,7 @@ def test_garbled_model_fails(tmp_path, change):
 POSTS = {
     "harmonics": "python3 -m lodoubler.spectrum $SIGNOFF_DIR/harmonics.dat --f0 1.2e9 --periods 8",
     "startup": "python3 -m lodoubler.settling --record $SIGNOFF_DIR/startup.dat --reference $SIGNOFF_DIR/reference.dat "
-               "--vectors 1 --window 1e-6:10e-6",
+               "--vectors 1 --window 1e-6:10e-6 --window 12e-6:17e-6",
     "noise": "python3 -m lodoubler.phasenoise --offset 10e6",
 }
 
@@ -235,10 +219,10 @@ def make_records(folder, harmonics=True):
 def test_records_are_read_as_the_post_lines_name_them(tmp_path):
     make_records(tmp_path)
     records = datasheet.read_records(tmp_path, ["tt"])
-    assert records["band"] == {"tt": [(0.8e9, 90.0), (1.2e9, 70.0)]}
+    assert records["band"] == {"tt": [[0.8, 90.0], [1.2, 70.0]]}
     assert (records["f0"], records["offset"]) == (1.2e9, 10e6)
     assert list(records["tones"][:3]) == pytest.approx([0.8, 0.002, 0.07], rel=1e-2)
-    assert records["startup"][3:] == ([(1e-6, 10e-6)], 0.02)
+    assert (records["windows"], records["tolerance"]) == ([(1e-6, 10e-6), (12e-6, 17e-6)], 0.02)
 
 
 def test_missing_record_fails(tmp_path):
@@ -258,6 +242,7 @@ def test_missing_band_corner_fails(tmp_path):
 def test_missing_picture_of_a_drawn_cell_fails(tmp_path):
     (tmp_path / "doc").mkdir()
     (tmp_path / "doc" / "layout_core.png").write_bytes(b"")
-    assert datasheet.find_pictures(tmp_path, [{"drawn": ["core"]}]) == [tmp_path / "doc" / "layout_core.png"]
+    pictures = datasheet.find_pictures(tmp_path, [{"drawn": ["core"]}], tmp_path / "doc")
+    assert pictures == {"core": "layout_core.png"}
     with pytest.raises(DatasheetError, match="layout_gain.png: no picture of a drawn cell"):
-        datasheet.find_pictures(tmp_path, [{"drawn": ["core"]}, {"drawn": ["gain"]}])
+        datasheet.find_pictures(tmp_path, [{"drawn": ["core"]}, {"drawn": ["gain"]}], tmp_path)

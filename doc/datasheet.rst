@@ -60,7 +60,7 @@ Pins and operating conditions
      - 0 V
 
 The LO is balanced and runs from 0.8 to 1.25 GHz. Every row except the trim rows is judged at trim code
-4. We sign off at these corners, from the specification that the whole circuit's run included:
+4. We sign off at these corners, as the band testbench's deck at each states them:
 
 .. list-table::
    :header-rows: 1
@@ -106,11 +106,7 @@ Performance
 -----------
 
 The figures come from the last whole runs of doubler, core, gain,
-whose verdicts were PASS, PASS, PASS.
-The doubler run read blocks/buffer.spice, blocks/gain.spice before their last change.
-The core run read blocks/gain.spice before their last change.
-The gain run read blocks/buffer.spice, blocks/gain.spice before their last change.
-Rows over mismatch take 30
+whose verdicts were PASS, PASS, PASS. Rows over mismatch take 30
 fixed-seed samples at each of their corners. Typical is the figure at tt, or the worst of the
 samples or trim codes at tt. Worst is the figure with the least margin, and At names its run.
 Stretch rows gate nothing. Netlist is signoff's label of a row's runs: schematic where a cell was
@@ -544,9 +540,8 @@ Drawn block, gain
 Testbenches
 ~~~~~~~~~~~
 
-Each testbench simulated these cells from their extracted layouts (capacitance only) or from their
-schematics. The control benches run the RTL and the gate-level netlist in Icarus (control_bench)
-and take the control block through the flow (control_flow).
+Extracted layouts carry capacitance only. The control benches run the RTL and the gate-level
+netlist in Icarus (control_bench) and take the control block through the flow (control_flow).
 
 .. list-table::
    :header-rows: 1
@@ -623,7 +618,7 @@ Plots
 .. figure:: datasheet_spectrum.png
 
    Harmonics at out at tt with a 1.2 GHz LO and no mismatch, from the harmonics
-   testbench.
+   testbench, on a log axis.
 
 .. figure:: datasheet_rejection.png
 
@@ -641,7 +636,7 @@ Error model
 
 The error model (lodoubler/model.py) takes its parameters from block simulations in the model
 testbench at each corner, and predicts the second harmonic and the rejection. Every figure here is
-the model's except the transistors' h2, from the harmonics testbench. Parameters:
+the model's except the transistors' h2, from the harmonics testbench.
 
 .. list-table::
    :header-rows: 1
@@ -781,8 +776,9 @@ Agreement with the transistors, where ``model_agreement`` allows at most 1.5 dB:
      - 81.36
      - 0.1641
 
-Each imbalance below, alone, brings the fundamental rejection at out down to its limit,
-at least 22 dB:
+In the first table below, each imbalance alone brings the fundamental rejection at out down to
+its limit, at least 22 dB. The budget after it gives the rejection in dB
+that each error alone leaves.
 
 .. list-table::
    :header-rows: 1
@@ -817,8 +813,6 @@ at least 22 dB:
      - 1.098
      - 2.979
      - 1.97
-
-The budget gives the rejection in dB that each error alone leaves at each corner:
 
 .. list-table::
    :header-rows: 1

@@ -62,7 +62,7 @@ def make_run(folder, table=TABLE, values=VALUES, report=None):
 
 
 def read(tmp_path, **changes):
-    return datasheet.read_run(make_run(tmp_path / "case", **changes), tmp_path)
+    return datasheet.read_run(make_run(tmp_path / "case", **changes))
 
 
 # ROWS
@@ -106,7 +106,7 @@ def test_missing_values_file_fails(tmp_path):
     folder = make_run(tmp_path / "case")
     (folder / "spec" / "values.csv").unlink()
     with pytest.raises(DatasheetError, match="values.csv: no such file"):
-        datasheet.read_run(folder, tmp_path)
+        datasheet.read_run(folder)
 
 
 def test_missing_row_fails(tmp_path):
@@ -131,7 +131,7 @@ def test_missing_report_fails(tmp_path):
     folder = make_run(tmp_path / "case")
     (folder / "report.json").unlink()
     with pytest.raises(DatasheetError, match="report.json: no such file"):
-        datasheet.read_run(folder, tmp_path)
+        datasheet.read_run(folder)
 
 
 def test_partial_run_fails(tmp_path):
@@ -143,7 +143,7 @@ def test_garbled_report_fails(tmp_path):
     folder = make_run(tmp_path / "case")
     (folder / "report.json").write_text('{"verdict": "PASS",')
     with pytest.raises(DatasheetError, match="report.json: garbled"):
-        datasheet.read_run(folder, tmp_path)
+        datasheet.read_run(folder)
 
 
 def test_report_without_a_row_fails(tmp_path):
@@ -163,7 +163,7 @@ def test_model_is_read_at_every_corner():
     assert tables["agreement"][2][:2] == ["ss_hot", "53.1"]
     assert tables["imbalances"][4][:3:2] == ["ff_hot", "6.6"]
     assert tables["budget"][0][:3] == ["threshold offset", "1 mV", "32"]
-    assert tables["budget"][1][1] == "by corner"
+    assert tables["budget"][1][:2] == ["amplitude imbalance", "0.2 dB"]
     assert [line[0] for line in tables["parameters"]][:1] == ["``vov0_v``"]
 
 
@@ -181,7 +181,9 @@ def test_missing_model_fails_with_its_name(tmp_path):
     lambda data: data.update(h2_error_db=math.inf),
     lambda data: data.update(corner="tt"),
     lambda data: data["parameters"].reverse(),
-], ids=["no budget", "no beta limit", "text for a number", "infinite", "wrong corner", "parameters differ"])
+    lambda data: data["budget"][1].update(value=0.3),
+], ids=["no budget", "no beta limit", "text for a number", "infinite", "wrong corner", "parameters differ",
+        "budget point differs"])
 def test_garbled_model_fails(tmp_path, change):
     shutil.copytree(CASES / "datasheet_model", tmp_path / "model")
     path = tmp_path / "model" / "ff_cold" / "model.json"
@@ -202,11 +204,12 @@ POSTS = {
 }
 
 
-def make_records(folder, harmonics=True):
+def make_records(folder, harmonics=True, deck="* run at ss, 1.62 V, -40 C, res high, cap high\n.end\n"):
     for bench, line in POSTS.items():
         (folder / "spec" / bench / "tt").mkdir(parents=True)
         (folder / "spec" / bench / "tt" / "post.log.cmd").write_text(f"cd /project && bash -e -c '{line}'\n")
     (folder / "spec" / "band" / "tt").mkdir(parents=True)
+    (folder / "spec" / "band" / "tt" / "run.sp").write_text(deck)
     (folder / "spec" / "band" / "tt" / "post.log").write_text("h2 at 0.8 GHz input: 90 mV\nh2 at 1.2 GHz input: 70 mV\n")
     time = numpy.arange(0, 12 / 1.2e9, 1 / (1.2e9 * 200))
     if harmonics:
@@ -220,6 +223,7 @@ def test_records_are_read_as_the_post_lines_name_them(tmp_path):
     make_records(tmp_path)
     records = datasheet.read_records(tmp_path, ["tt"])
     assert records["band"] == {"tt": [[0.8, 90.0], [1.2, 70.0]]}
+    assert records["conditions"] == [["tt", "ss", "1.62", "-40", "high", "high"]]
     assert (records["f0"], records["offset"]) == (1.2e9, 10e6)
     assert list(records["tones"][:3]) == pytest.approx([0.8, 0.002, 0.07], rel=1e-2)
     assert (records["windows"], records["tolerance"]) == ([(1e-6, 10e-6), (12e-6, 17e-6)], 0.02)
@@ -233,8 +237,21 @@ def test_missing_record_fails(tmp_path):
 
 def test_missing_band_corner_fails(tmp_path):
     make_records(tmp_path)
-    with pytest.raises(DatasheetError, match="band/ss_hot/post.log: no such file"):
+    with pytest.raises(DatasheetError, match="band/ss_hot/run.sp: no such file"):
         datasheet.read_records(tmp_path, ["tt", "ss_hot"])
+
+
+def test_nominal_corner_has_nominal_passives(tmp_path):
+    make_records(tmp_path, deck="* run at tt, 1.8 V, 27 C\n")
+    assert datasheet.read_records(tmp_path, ["tt"])["conditions"] == [["tt", "tt", "1.8", "27", "nominal", "nominal"]]
+
+
+@pytest.mark.parametrize("deck", ["", "* run at tt, 1.8 V\n", "* run at tt, 1.8 V, 27 C, res high\n", ".title run\n"],
+                         ids=["empty", "no temperature", "resistors without capacitors", "other first line"])
+def test_garbled_corner_line_fails(tmp_path, deck):
+    make_records(tmp_path, deck=deck)
+    with pytest.raises(DatasheetError, match="band/tt/run.sp: garbled .*gives no conditions"):
+        datasheet.read_records(tmp_path, ["tt"])
 
 
 # PICTURES

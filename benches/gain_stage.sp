@@ -22,6 +22,11 @@ xcore_load i_core i_core 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=
 vsrc source 0 dc {0.25 + 0} ac 1
 rsrc source src 50
 
+* SOLVER
+* KLU takes the extracted netlists about 1.4 times faster than the default solver, with the same
+* figures. The noise bench keeps the default, since KLU breaks .noise.
+.options klu
+
 .control
 save v(drn) v(src) v(xdut.gate) v(xdut.mid) vgain_supply#branch
 op

@@ -17,6 +17,11 @@ rlon lo_n_source lo_n 50
 .param settle = 20e-9
 .csparam settle = {settle}
 
+* SOLVER
+* KLU takes the extracted netlists about 1.4 times faster than the default solver, with the same
+* figures. The noise bench keeps the default, since KLU breaks .noise.
+.options klu
+
 .control
 save v(out) i(vdd)
 

@@ -38,6 +38,11 @@ xref_gaintrack gain_drain track_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad
 ebuf_drain buf_drain 0 xdut.i_buf 0 1
 xref_buf buf_drain bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=2.8 as=2.8 pd=20.28 ps=20.28
 
+* SOLVER
+* KLU takes the extracted netlists about 1.4 times faster than the default solver, with the same
+* figures. The noise bench keeps the default, since KLU breaks .noise.
+.options klu
+
 .control
 save i(vdd) @m.xref_core.msky130_fd_pr__pfet_01v8[id] @m.xref_gain.msky130_fd_pr__pfet_01v8[id] @m.xref_gaincore.msky130_fd_pr__pfet_01v8[id] @m.xref_gaintrack.msky130_fd_pr__pfet_01v8[id] @m.xref_buf.msky130_fd_pr__pfet_01v8[id]
 

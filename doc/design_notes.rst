@@ -413,6 +413,9 @@ Buffer
 - **The sink went from 20 to 15 fingers (0.75 mA)** to fund the tail's larger current (second
   margin pass below). The follower passes a little less (0.15 dB of h2 at ss_hot on the schematic),
   and h4 at ss_cold fell by about 1.8 dB.
+- **Drawn, C_b became two stacked MIMs of 0.65 pF in all with R_b at 6.1 kOhm, and the follower
+  35/0.18 um.** The drawing's capacitance on gb and drn, not the follower's gm, set the choice
+  ("Buffer layout" below).
 
 Margin at the slow, hot end
 ---------------------------
@@ -965,6 +968,160 @@ stage came out under their budgets (0.14 and 0.37 dB).
   bound on three samples, all at 68 to 75 dB (worst 0.98 dB, sample 12), while the 24 samples under
   50 dB agree within 0.05 dB. h3 misses by up to 19.8 dB on samples 95 to 110 dB under h2, as
   before. No run was made to show which of the two is nearer the true value on those samples.
+
+Buffer and bias drawn
+---------------------
+
+Every layout script draws through ``layout/sky130.py``, which holds the kit's layer numbers, the
+grid, rectangles, labels, cut arrays, vias, taps, rings, res_high_po bodies with their heads and
+MIM capacitors, single and stacked. Each block's devices, their matching and their wiring stay in
+its own script. The core and the gain stage were moved onto it first and compared layer by layer
+against their earlier GDS (a KLayout XOR of every layer and label): both came out identical.
+
+Buffer layout
+~~~~~~~~~~~~~
+
+``layout/buffer.py`` draws the buffer in 54 by 27 um (1464 um2). The follower sits in an isolated
+p-well over one deep n-well, ringed by n-well on vdd, with a p+ tap on out as its body. The replica's
+follower, whose body is on rep, has a second p-well in the same deep n-well, split off by an n-well
+bar. The sink, its reference and the replica's sink share one i_buf gate strap under the well. C_b
+sits left of the follower with R_b beside it, and C_s and R_top on the right.
+
+- **The drawn buffer first cost 1.19 dB of h2 at ss_hot** (55.47 against 63.60 mV with its
+  schematic, core and gain stage extracted, ``signoff sim signoff/doubler.toml harmonics --corner
+  ss_hot --samples 0``; tt 76.89 against 85.46 mV). Deleting groups of the extracted buffer's
+  capacitors from that deck gave 0.84 dB for gb's (0.62 dB for the 10.6 fF of C_b's met3 plate to
+  vss alone), 0.16 dB for out's and 0.14 dB for drn's. The gain stage's drain pole sits near
+  2.4 GHz at ss_hot, so each fF on drn or gb costs about 0.06 dB. Three attempts followed, each
+  measured at ss_hot and tt with core, gain stage and buffer extracted:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - attempt
+       - change
+       - h2, ss_hot
+       - h2, tt
+       - extracted capacitance moved
+     * - drawn first
+       - one 0.97 pF MIM, R_b 4.1 kOhm, follower 60/0.25 um
+       - 55.47 mV
+       - 76.89 mV
+       - gb to vss 10.6 fF, drn to vss 2.5 fF
+     * - 1
+       - C_b as a cap_mim_m3_1 under a cap_mim_m3_2, gb on the shared met4 plate
+       - 56.10 mV
+       - 77.69 mV
+       - gb to vss 3.2 fF, drn to vss 8.8 fF
+     * - 2
+       - C_b 0.65 pF with R_b 6.1 kOhm (4.0 ns kept), met5 2 um inside its plate
+       - 56.88 mV
+       - 78.68 mV
+       - drn to vss 6.1 fF, gb to vss 2.8 fF
+     * - 3
+       - follower 45/0.18 um, then 35/0.18 um (kept)
+       - 59.15, then 59.51 mV
+       - 78.37, then 78.88 mV
+       - gb to out 5.2 to 2.6 fF, out to vdd 13.1 to 9.5 fF, p-well 63.7 to 34.9 um2
+
+  The stack gained less than hoped, because Magic gives drn's new met3 plate its edge as well as its
+  area, and the met4 plate keeps 2 fF of edge to the substrate. On the schematic the follower's size
+  barely matters (45/0.18 um 63.80 mV, 60/0.25 um 63.62 mV at ss_hot), so the drawn gain of the
+  smaller follower is its shorter gate wiring on gb and its smaller p-well on out. With the
+  schematic buffer the kept circuit gives 64.31 mV at ss_hot and 83.76 mV at tt (85.46 before), so
+  tt gives up 0.18 dB on the schematic. h2 at ss_hot moves 0.005 dB between 20 and 50 ns of
+  settling (``--at settle=2e-08,5e-08``).
+- **The buffer's own row is close to its bound at ff_hot.** buffer_2g4 is 0.829 against 0.815,
+  since the 35/0.18 um follower passes 0.851 on the schematic there against 0.933 for 60/0.25 um.
+- **The p-well's junction to the deep n-well (D3).** The script prints the follower's p-well,
+  34.90 um2 with 24.40 um of edge. The kit's diode (an AC scratch deck at 1 GHz, out 1.0 V under
+  vdd) gives 16.7 fF at tt and 20.6 fF at ss_hot, of which Magic extracts 4.19 fF (its deep n-well
+  area term, 120 aF/um2, between out and vdd). ``blocks/buffer_well.spice`` states the rest at
+  ss_hot, 16.4 fF, at every corner, and every configuration that simulates the buffer includes it.
+- **The kit's diode could not serve as that load.** With a negative capacitor for Magic's term
+  beside it, every transient carried a constant 3 uA through the pair (a scratch deck with both held
+  at DC), which showed as 4.45 uA of power-down current at tt. Without the negative capacitor the
+  startup bench stopped on a too-small timestep at the pd edges, and with 100 Ohm in series it
+  carried 10 uA. A fixed capacitor gives 0.11 uA, as with the schematic.
+- **Drawing faults met.** rpm on the 0.69 um resistors was narrower than the kit's 1.27 um
+  (``resistor_implants`` now widens it); C_s's via stacks sat 0.46 um from its plate (capm.2b,
+  cap2m spacing); the ring's corner mcon arrays overlapped; via3 may not sit under capm2, so the
+  lower MIM's via3s run along its top edge; rep crossed out's drain bar and i_buf after the follower
+  shrank.
+
+Bias layout
+~~~~~~~~~~~
+
+``layout/bias.py`` draws the bias in 227 by 181 um (41,300 um2). Each net has an upright met3 line
+in a channel on the left and met2 lines across each band of devices. The multiplier is one row of
+5/4 um fingers ordered BBBBABBBB BBBBABBBB (xn1 as A), with a dummy on vss between the sources on
+vss and those on degen. The pbias, ptrack, pgain and pcore mirrors are one row each of 20 um
+fingers with a dummy at each end, the reference in the middle and every output placed
+symmetrically about it. All pfets share one n-well on vdd. The resistors are straight segments:
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor
+     - segments
+     - ratio (one piece before)
+   * - xrtop and xrbottom, 0.7 um wide, interleaved
+     - 23 and 29 of 19.6 um
+     - 0.7931 (0.7937)
+   * - xrtopgain and xrbottomgain, 0.7 um wide, interleaved
+     - 25 and 30 of 18.9 um
+     - 0.8333 (0.8337)
+   * - xrdegen, 4 um wide
+     - 2 of 17.85 um
+     - same total
+   * - xrtrack, 2 um wide
+     - 4 of 19.055 um
+     - same total
+
+The schematic holds the same segments, one instance each, because netgen merges res_high_po in
+series and each drawn segment keeps its own heads. Vov0 moves by at most 0.2 mV at the five
+corners with the segments (``pair_dc``, schematic). The block's own row runs one deck on the
+extracted bias and on its schematic and compares i_core, i_gain, i_buf and the supply current:
+0.20% at worst (ss_cold) against 0.5%. A layout fault, the tail divider drawn in 19.06 um segments
+so that both resistors are 2.8% short and their ratio holds, is caught by LVS alone.
+
+- **Latch-up (Magic LU.3), 92 errors.** pfet diffusion lay more than 15 um from an n-tap, because
+  each vdd rail was as long as its own row. Every rail now spans the whole n-well, with one more
+  over the top row.
+- **xmocore came out 1240 um wide against 1260 um.** The row builder dropped the 63rd finger and the
+  right-hand dummies. Every row now ends with its dummy, and the lone finger stands just before it.
+- **Device probes do not survive the bias's extraction.** ``startup.sp`` and ``gain_ac.sp`` read
+  the outputs' ``[id]``, and Magic renumbers the devices. 0 V meters in the outputs (in
+  ``blocks/doubler.spice``) give the same currents at the operating point (165.40, 395.44 and
+  50.90 uA at tt against the probes' 165.40, 395.44 and 50.90 uA), and gain_ac reads them for the
+  mismatch rows. In the startup transient a meter also carries the load's charging and the
+  trapezoidal rule's ringing (after pd at tt it read i_core 2% low for 5 us with every node voltage
+  steady, as the current-sense source of the first cut did), so settling moved from 0.48 to 5 us.
+  The startup bench instead copies one finger of each output onto its gate line and its port, as
+  gain_ac does for M_cs, and scales it by the finger count: the same 165.4, 395.44 and 50.903 uA at
+  the operating point. The copies hold no mismatch of their own, and no startup row runs samples.
+
+Datasheet
+---------
+
+``make datasheet`` fills ``doc/datasheet.rst.in`` with Jinja2 from the runs' own outputs: each
+``build/signoff/NAME/report.json`` (rows, verdicts, drawn cells), ``spec/table.md`` and
+``spec/values.csv`` (limits, every figure), the records that the post lines name, the model bench's
+``model.json`` at each corner, the first line of a deck at each corner (its conditions),
+``signoff/pending`` and the README's block diagram. It does not read signoff's configurations. A
+missing or garbled file, value, row, corner, record, model output or layout picture stops it with
+the file's name.
+
+- **The generator with its template misses its bound of a third of the old generator (322 of 967
+  lines).** The first cut came to 446 lines, but packed statements into 120-character lines. A
+  rewrite for reading (one statement a line, at most 100 characters, one table macro) came to 491.
+  A third pass dropped the input-change comparison, the per-corner budget branch and the spectrum's
+  value labels, and read the corners from the decks instead of the limits file: 428 lines (295 and
+  133). The two files hold 361 lines that are neither blank nor comment, so the bound would take
+  content or error cases out. It stays listed in ``signoff/pending``.
+- **The rows' source.** No run output says which testbench a row comes from, so each row carries
+  signoff's netlist label, and a testbench table lists which cells each testbench simulated from
+  its layout and which from its schematic.
 
 Error model
 -----------

@@ -171,8 +171,8 @@ Findings of the review of the built specification
 
 The built design (core and gain stage extracted, three configurations SIGNOFF PASS) was reviewed
 from its own clean-clone run, three extra harmonics runs (LO 1 dB low and high, 1.242 GHz input) and
-a reading of the plan for the next steps against the netlists and the kit's files. D3, D4 and D6
-concern blocks that are not drawn yet.
+a reading of the plan for the next steps against the netlists and the kit's files. D4 and D6
+concern the macro, which is not assembled yet.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +204,14 @@ concern blocks that are not drawn yet.
    * - D3
      - Drawing the follower's isolated p-well drops its junction from the simulation.
      - about 0.07 dB of h2 overstated
-     - To be done with the buffer's layout.
-     - not built yet, listed in ``signoff/pending`` under ``layout-buffer``
+     - ``layout/buffer.py`` prints the follower's p-well (34.90 um2, 24.40 um of edge). The kit's
+       junction less Magic's area term is largest at ss_hot, 16.4 fF, and ``blocks/buffer_well.spice``
+       states it on out at every corner, in place of the 25 fF estimate that left
+       ``blocks/doubler.spice``. The kit's diode was tried in its place and carried a false
+       constant current in every transient (design notes, "Buffer layout").
+     - row ``buffer_2g4`` of ``signoff/buffer.toml`` and every whole-circuit row of
+       ``signoff/doubler.toml``, each run with that include; a run without it fails on the missing
+       subcircuit
    * - D4
      - Macro LVS refuses the ideal wire loads, and nothing sees the macro's LO routing.
      - h2 overstated; a rejection loss no row sees

@@ -17,18 +17,22 @@ A filterless frequency doubler for the LO of a 2.4 GHz transceiver, on SKY130. I
 |---|---|---|
 | core | `blocks/core.spice`, `layout/core.py` | pair of 2 x 120 um / 0.46 um in one row of quarters ordered ABBA BAAB with abutted dummies, tail of 32 fixed and 7 switched units with its two-unit reference in the middle of the array; drawn |
 | gain | `blocks/gain.spice`, `layout/gain.py` | C_c of 4 pF with R_g of 0.57 kOhm, M_cs (260 um / 0.18 um, 1.58 mA) under a cascode, R_L of 640 Ohm, replicas of a quarter of M_cs and M_casc built of their own fingers; drawn |
-| buffer | `blocks/buffer.spice` | C_b of 0.97 pF with R_b of 4.1 kOhm, nfet follower (60 um / 0.25 um) in an isolated p-well with its body on its source, sink of 0.75 mA, level replica |
-| bias | `blocks/bias.spice` | beta multiplier at L = 4 um with res_high_po and its start-up, threshold-referenced tail branch with part of its resistor term cancelled, a supply-tracking (vdd - Vsg)/R branch and a copy of the tail law for the gain stage, outputs, power-down switches |
+| buffer | `blocks/buffer.spice`, `layout/buffer.py`, `blocks/buffer_well.spice` | C_b of 0.65 pF as two stacked MIMs with R_b of 6.1 kOhm, nfet follower (35 um / 0.18 um) in an isolated p-well over deep n-well with its body on its source, sink of 0.75 mA, level replica; the p-well's junction that the extraction leaves out is a stated load; drawn |
+| bias | `blocks/bias.spice`, `layout/bias.py` | beta multiplier at L = 4 um with res_high_po and its start-up, threshold-referenced tail branch with part of its resistor term cancelled, a supply-tracking (vdd - Vsg)/R branch and a copy of the tail law for the gain stage, outputs, power-down switches; mirrors in rows of units with dummies, the multiplier common-centroid, resistors as interleaved segments; drawn |
 | control | `rtl/control.sv`, `tb/`, `flow/control/` | thermometer decode of trim, every output off while pd is high; synthesised to sky130_fd_sc_hd, checked in Icarus and taken through the stock OpenROAD flow |
-| doubler | `blocks/doubler.spice` | the five blocks and the estimated wire loads of the nets between them |
+| doubler | `blocks/doubler.spice` | the five blocks, 0 V meters in the bias outputs and the estimated wire loads of the nets between blocks |
 
-Transistor sizes start from gm/ID tables made in ngspice on the kit (`make gmid`), and the reason for every size, resistors and capacitors included, stands beside the device. The core and the gain stage are drawn by short gdstk scripts (`make layout` writes `build/layout/`), and pass DRC and LVS in `signoff/core.toml` and `signoff/gain.toml`. The datasheet is `doc/datasheet.rst`, made by `make datasheet` from the sign-off runs. The error model that stands behind it is `lodoubler/model.py`. Design choices and the failures met on the way are in `doc/design_notes.rst`, the reviews in `doc/design_review.rst`, and the runs at the crossings of the ranges in `doc/crossings.rst`.
+Transistor sizes start from gm/ID tables made in ngspice on the kit (`make gmid`), and the reason for every size, resistors and capacitors included, stands beside the device. The four analog blocks are drawn by short gdstk scripts on one shared module of the kit's layers and primitives (`layout/sky130.py`; `make layout` writes `build/layout/`), and each passes DRC and LVS in its own configuration (`signoff/core.toml`, `signoff/gain.toml`, `signoff/buffer.toml`, `signoff/bias.toml`). The datasheet is `doc/datasheet.rst`, made by `make datasheet` from the sign-off runs. The error model that stands behind it is `lodoubler/model.py`. Design choices and the failures met on the way are in `doc/design_notes.rst`, the reviews in `doc/design_review.rst`, and the runs at the crossings of the ranges in `doc/crossings.rst`.
 
 ![core](doc/layout_core.png)
 
 ![gain stage](doc/layout_gain.png)
 
-`make layout` draws both blocks and renders these pictures (`layout/render.py`). The core covers 1271 um2, with the pair's row on top and the tail's array below it. The gain stage is 95 by 45 um, with C_c on the left beside M_cs, the cascode over the end of M_cs's row and R_L upright beside it.
+![buffer](doc/layout_buffer.png)
+
+![bias](doc/layout_bias.png)
+
+`make layout` draws the four blocks and renders these pictures (`layout/render.py`). The core covers 1271 um2, with the pair's row on top and the tail's array below it. The gain stage is 95 by 45 um, with C_c on the left beside M_cs, the cascode over the end of M_cs's row and R_L upright beside it. The buffer is 54 by 27 um, with the follower's deep n-well and its ring in the middle, C_b (two stacked MIMs) on the left and C_s on the right. The bias is BIAS_SIZE, with the four pfet mirror rows in one n-well above the multiplier's row, the resistor segments and the small devices, and a channel of net lines on the left.
 
 ## Results
 
@@ -127,4 +131,4 @@ The tests, as CI runs them:
 make check
 ```
 
-`.ci/run` runs `make check`, then `signoff run` on every configuration in `signoff/`, then `make datasheet`. Other targets: `make gmid` writes the gm/ID tables to `build/gmid/tables.txt`, `make layout` draws the core and the gain stage and renders their pictures, `make signoff` runs the whole sign-off, `make datasheet` writes `doc/datasheet.rst` and its plots from the last sign-off runs (and runs them first where a report is missing), `make control-bench` and `make control-flow` run the control logic's testbenches and flow, and `make crossings`, `make guard` and `make settling` run the records that CI leaves out (`runs/` and the settling comparison of the harmonics bench at 20 and 50 ns).
+`.ci/run` runs `make check`, then `signoff run` on every configuration in `signoff/`, then `make datasheet`. Other targets: `make gmid` writes the gm/ID tables to `build/gmid/tables.txt`, `make layout` draws the four analog blocks and renders their pictures, `make signoff` runs the whole sign-off, `make datasheet` writes `doc/datasheet.rst` and its plots from the last sign-off runs (and runs them first where a report is missing), `make control-bench` and `make control-flow` run the control logic's testbenches and flow, and `make crossings`, `make guard` and `make settling` run the records that CI leaves out (`runs/` and the settling comparison of the harmonics bench at 20 and 50 ns).

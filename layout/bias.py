@@ -1,8 +1,10 @@
 import sys
 
-from sky130 import DIFF, M1, M2, M3, NSDM, NWELL, POLY, PSDM, Layout
+from sky130 import DIFF, LI, LICON, M1, M2, M3, NSDM, NWELL, POLY, PSDM, TAP, Layout
 
 SD = 0.28    # source and drain strip, one licon wide
+COLUMN = 0.41    # tap column, one licon with its enclosure
+GAP = 0.27    # diffusion to tap column
 
 draw = Layout("bias")
 
@@ -28,29 +30,51 @@ def rail(net, x1, y, implant):
 
 
 # DEVICES
-def row(x0, y0, width, length, strips, gates, implant, levels, gate_levels):
+def column(x, rail_y, y1, implant):
+    """A tap column GAP to the right of x, from the tap rail below up to y1, with its implant reaching
+    the implants of the diffusions beside it."""
+    x0, x1 = x + GAP, x + GAP + COLUMN
+    draw.rect(TAP, x0, rail_y + 0.07, x1, y1)
+    draw.rect(implant, x + 0.125, rail_y + 0.07, x + 2 * GAP + COLUMN - 0.125, y1 + 0.125)
+
+    # the column's licons start above the rail's, whose tap it joins
+    draw.cuts(LICON, 0.17, 0.34, x0 + 0.12, rail_y + 0.7, x1 - 0.12, y1 - 0.12)
+    draw.rect(LI, x0 + 0.04, rail_y + 0.085, x1 - 0.04, y1 - 0.04)
+    return x + 2 * GAP + COLUMN
+
+
+def row(x0, y0, width, length, strips, gates, implant, levels, gate_levels, tap=None, breaks=()):
     """A row of fingers with a net for each strip and each gate. Strips reach their bars over the
-    diffusion; each gate has a poly pad above the row and reaches its bar above the pads."""
+    diffusion; each gate has a poly pad above the row and reaches its bar above the pads. With a tap
+    implant, a tap column from the rail 1 um below stands at each end and at each strip listed in
+    breaks, where the diffusion stops and starts again on that strip's net."""
     pitch = length + SD
-    x1 = x0 + len(gates) * pitch + SD
     y1 = y0 + width
-    draw.rect(DIFF, x0, y0, x1, y1)
-    draw.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-
     pad_y = y1 + 0.45
-    for index, net in enumerate(gates):
-        gx = x0 + SD + index * pitch
-        xc = gx + length / 2
-        draw.rect(POLY, gx, y0 - 0.13, gx + length, pad_y)
-        draw.poly_contact(xc, pad_y)
-        draw.rect(M1, xc - 0.13, pad_y, xc + 0.13, gate_levels[net])
-        draw.via1_at(xc, gate_levels[net])
+    x = column(x0 - GAP, y0 - 1.0, y1, tap) if tap else x0
+    bounds = [0, *breaks, len(gates)]
+    for first, last in zip(bounds, bounds[1:]):
+        x1 = x + (last - first) * pitch + SD
+        draw.rect(DIFF, x, y0, x1, y1)
+        draw.rect(implant, x - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
 
-    for index, net in enumerate(strips):
-        xs = x0 + index * pitch
-        bottom, top = draw.licon_strip(xs, y0, xs + SD, y1)
-        draw.mcon_strip(xs + SD / 2, bottom, top)
-        draw.via1_at(xs + SD / 2, levels[net])
+        for index in range(first, last):
+            gx = x + SD + (index - first) * pitch
+            xc = gx + length / 2
+            net = gates[index]
+            draw.rect(POLY, gx, y0 - 0.13, gx + length, pad_y)
+            draw.poly_contact(xc, pad_y)
+            draw.rect(M1, xc - 0.13, pad_y, xc + 0.13, gate_levels[net])
+            draw.via1_at(xc, gate_levels[net])
+
+        for index in range(first, last + 1):
+            xs = x + (index - first) * pitch
+            bottom, top = draw.licon_strip(xs, y0, xs + SD, y1)
+            draw.mcon_strip(xs + SD / 2, bottom, top)
+            draw.via1_at(xs + SD / 2, levels[strips[index]])
+
+        x = column(x1, y0 - 1.0, y1, tap) if tap else x1
+    x1 = x - GAP if tap else x
 
     for net, y in list(levels.items()) + list(gate_levels.items()):
         bar(net, y, x1)
@@ -106,17 +130,26 @@ def device_band(y, devices, implant, rail_net, nets):
     return x, top + 0.8 * len(nets) + 0.6
 
 
-def units_row(order, drains, gate, lone=None):
-    """Strip and gate nets for a mirror row of two-finger units between a dummy at each end; a lone
-    finger, if any, stands last before the dummy with its drain on the given net."""
-    strips, gates = ["vdd", "vdd"], ["vdd"]
-    for unit in order:
-        strips += [drains[unit], "vdd"]
-        gates += [gate, gate]
-    if lone:
-        strips.append(lone)
+def chain(first, fingers):
+    """Strip and gate nets of a row from its first strip and a (gate, next strip) pair for each finger."""
+    strips, gates = [first], []
+    for gate, strip in fingers:
         gates.append(gate)
-    return strips + ["vdd"], gates + ["vdd"]
+        strips.append(strip)
+    return strips, gates
+
+
+def mirror(strips, gates):
+    """A row and its mirror image about its last strip."""
+    return strips + strips[-2::-1], gates + gates[::-1]
+
+
+def pairs(drains, gate, source="vdd"):
+    """Two fingers for each drain net, sharing its strip between sources."""
+    fingers = []
+    for drain in drains:
+        fingers += [(gate, drain), (gate, source)]
+    return fingers
 
 
 # PASSIVES
@@ -193,41 +226,31 @@ x_small_n, y = device_band(0.0, SMALL_N, NSDM, "vss",
                            ["bias_en", "bias_enb", "nbias", "startup", "pbias", "rbottom", "xdrain",
                             "gain_drain", "pcore", "pgain", "i_core", "i_gain", "i_buf"])
 
-# The multiplier: xn1 (A) and xn2 (B), units of two 5/4 fingers, ordered BBBBABBBB BBBBABBBB so that
-# A's centroid is the row's. xn1's sources are vss and xn2's degen, so a dummy finger with its gate on
-# vss parts every A from its neighbours and ends the row.
+# The multiplier, xn1 (A) and xn2 (B) in 10/4 um fingers, and beside it xmx and xmxgain in 16 um fingers.
+# The multiplier row runs B4 A B8 A B4, so both centroids sit at its middle, and its right half mirrors
+# its left. xn1's source is vss and xn2's degen, so a dummy finger with its gate on vss stands at each
+# side of every A and at each end of the row. xmx and xmxgain have a tap column at each end, since a
+# 16 um finger reaches too far from the rail below.
 rail_y = y
-mult_y = y + 1.0
-strips, gates = ["vss"], []
-for unit in "BBBBABBBBBBBBABBBB":
-    if unit == "A":
-        gates += ["vss", "nbias", "nbias"]
-        strips += ["vss", "nbias", "vss"]
-    else:
-        if strips[-1] == "vss":
-            gates.append("vss")
-            strips.append("degen")
-        gates += ["nbias", "nbias"]
-        strips += ["pbias", "degen"]
-gates.append("vss")
-strips.append("vss")
-mult_levels = {"vss": mult_y + 0.6, "degen": mult_y + 1.7, "nbias": mult_y + 2.8, "pbias": mult_y + 3.9}
-mult_x = row(X0, mult_y, 5.0, 4.0, strips, gates, NSDM, mult_levels,
-             {"nbias": mult_y + 6.1, "vss": mult_y + 6.9})
-rail("vss", mult_x, rail_y, PSDM)
-y = mult_y + 7.9
+band_y = y + 1.0
+levels = {"vss": band_y + 0.8, "degen": band_y + 2.2, "nbias": band_y + 3.6, "pbias": band_y + 5.0,
+          "xdrain": band_y + 6.4, "gain_drain": band_y + 7.8}
 
-# xmx and xmxgain, 8 um fingers, side by side
-rail_y = y
-mx_y = y + 1.0
-mx_levels = {"vss": mx_y + 0.8, "xdrain": mx_y + 2.6, "gain_drain": mx_y + 4.4}
-mx_x = row(X0, mx_y, 8.0, 2.4, ["vss", "xdrain"] * 5 + ["vss"], ["xtap"] * 10, NSDM,
-           {"vss": mx_levels["vss"], "xdrain": mx_levels["xdrain"]}, {"xtap": mx_y + 9.1})
-mxgain_x = row(mx_x + 3.0, mx_y, 8.0, 1.2, ["vss", "gain_drain"] * 14 + ["vss"], ["gain_tap"] * 28, NSDM,
-               {"vss": mx_levels["vss"], "gain_drain": mx_levels["gain_drain"]}, {"gain_tap": mx_y + 9.9})
-bar("xtap", mx_y + 9.1, mxgain_x)
+B2 = pairs(["pbias"], "nbias", "degen")
+half = [("vss", "degen")] + B2 * 2 + [("vss", "vss"), ("nbias", "nbias"), ("vss", "degen")] + B2 * 2
+strips, gates = mirror(*chain("vss", half))
+mult_x = row(X0, band_y, 10.0, 4.0, strips, gates, NSDM, {net: levels[net] for net in set(strips)},
+             {"nbias": band_y + 11.1, "vss": band_y + 11.9})
+
+strips, gates = chain("vss", [("xtap", "xdrain"), ("xtap", "vss")] * 2 + [("xtap", "xdrain")])
+mx_x = row(mult_x + 3.0, band_y, 16.0, 2.4, strips, gates, NSDM,
+           {net: levels[net] for net in set(strips)}, {"xtap": band_y + 17.1}, tap=PSDM)
+strips, gates = chain("vss", [("gain_tap", "gain_drain"), ("gain_tap", "vss")] * 7)
+mxgain_x = row(mx_x + 3.0, band_y, 16.0, 1.2, strips, gates, NSDM,
+               {net: levels[net] for net in set(strips)}, {"gain_tap": band_y + 17.9}, tap=PSDM)
+bar("xtap", band_y + 17.1, mxgain_x)
 rail("vss", mxgain_x, rail_y, PSDM)
-y = mx_y + 10.9
+y = band_y + 18.9
 
 
 # RESISTORS
@@ -282,49 +305,65 @@ x_small_p, y = device_band(y + 1.5, SMALL_P, PSDM, "vdd",
                            ["bias_en", "bias_enb", "startup", "xtap", "pbias", "pcore", "ptrack", "pgain"])
 
 
-def mirror_row(y, length, order, drains, gate):
-    """A pbias-style mirror row of 20 um fingers over its n-tap rail; returns its right end and the
-    next free height."""
-    strips, gates = units_row(order, drains, gate)
-    return mirror_strips(y, length, strips, gates, gate)
-
-
-def mirror_strips(y, length, strips, gates, gate):
+def mirror_band(y, rows):
+    """Mirror rows of 40 um fingers side by side over one n-tap rail, each a (length, gate, strips,
+    gates, breaks). A net's bar crosses the whole band, and each row's gate has its own level above
+    the fingers. Returns the band's right end and the next free height."""
     row_y = y + 1.0
-    nets = ["vdd"] + sorted(set(strips) - {"vdd"}, key=strips.index)
+    nets = ["vdd"]
+    for _, _, strips, _, _ in rows:
+        nets += sorted(set(strips) - set(nets), key=strips.index)
     levels = {net: row_y + 1.5 + index * 2.5 for index, net in enumerate(nets)}
-    x1 = row(X0, row_y, 20.0, length, strips, gates, PSDM, levels,
-             {gate: row_y + 21.1, "vdd": row_y + 21.9})
-    rail("vdd", x1 + 1.0, y, NSDM)
-    return x1, row_y + 22.9
+    gate_levels = {gate: row_y + 41.1 + 1.6 * index for index, (_, gate, _, _, _) in enumerate(rows)}
+    x = X0
+    for length, gate, strips, gates, breaks in rows:
+        x = row(x, row_y, 40.0, length, strips, gates, PSDM, {net: levels[net] for net in set(strips)},
+                {gate: gate_levels[gate], "vdd": row_y + 41.9}, NSDM, breaks) + 3.0
+    rail("vdd", x, y, NSDM)
+    return x - 3.0, max(gate_levels.values()) + 1.0
 
 
-# pbias units of 40/4 um: the diode xp2 round the middle unit, every output mirrored about it
-PBIAS = {"xp1": "nbias", "xp2": "pbias", "xpx": "xdrain", "xpxgain": "gain_drain", "xmogain": "i_gain",
-         "xmobuf": "i_buf"}
-PBIAS_ORDER = ["xmogain", "xpx", "xmogain", "xmobuf", "xp1", "xmogain", "xmobuf", "xp1", "xp2", "xp2",
-               "xmogain", "xp2", "xp2", "xp1", "xmobuf", "xmogain", "xp1", "xmobuf", "xmogain", "xpxgain",
-               "xmogain"]
-pbias_x, y = mirror_row(y, 4.0, PBIAS_ORDER, PBIAS, "pbias")
+# Every diffusion must lie within 15 um of a tap, which a rail under a 40 um finger does not give. Tap
+# columns therefore stand at the ends of each row and at vdd strips placed symmetrically about its
+# middle, at most 28 um apart; the breaks are listed by strip.
 
-# ptrack units of 40/4 um: the diode in the middle
-TRACK = {"xptrack": "ptrack", "xmogaintrack": "i_gain"}
-track_x, y = mirror_row(y, 4.0, ["xmogaintrack"] * 9 + ["xptrack"] * 4 + ["xmogaintrack"] * 9, TRACK, "ptrack")
+# pbias: 40/4 um fingers, every device's centroid at the middle. xmogain's odd finger takes the middle
+# between two dummies, one of them shorted on i_gain, and xpx and xpxgain stand alone at the two ends,
+# each with a dummy's inner strip for its drain.
+PBIAS = {"xp1": "nbias", "xp2": "pbias", "xmogain": "i_gain", "xmobuf": "i_buf"}
+PBIAS_HALF = ["xmobuf", "xmogain", "xp1", "xp2"]
+fingers = [("vdd", "xdrain"), ("pbias", "vdd")]
+fingers += pairs([PBIAS[unit] for unit in PBIAS_HALF], "pbias")
+fingers += [("pbias", "i_gain"), ("vdd", "vdd"), ("pbias", "i_gain"), ("vdd", "i_gain"), ("pbias", "vdd")]
+fingers += pairs([PBIAS[unit] for unit in reversed(PBIAS_HALF)], "pbias")
+fingers += [("pbias", "gain_drain"), ("vdd", "vdd")]
+pbias_row = (4.0, "pbias", *chain("vdd", fingers), [4, 10, 15, 21])
 
-# pgain units of 40/2 um: the diode's two units at both sides of the middle
-GAIN = {"xpcgain": "pgain", "xmogaincore": "i_gain"}
-gain_x, y = mirror_row(y, 2.0, ["xmogaincore"] * 9 + ["xpcgain", "xmogaincore", "xpcgain"] +
-                       ["xmogaincore"] * 9, GAIN, "pgain")
+# pgain: 40/2 um fingers, xmogaincore's three middle fingers between xpcgain's two, each parted from
+# them by a dummy
+fingers = [("vdd", "vdd")] + pairs(["i_gain"] * 4, "pgain")
+fingers += [("pgain", "pgain"), ("vdd", "i_gain"), ("pgain", "vdd"), ("pgain", "i_gain"), ("pgain", "vdd"),
+            ("vdd", "pgain"), ("pgain", "vdd")]
+fingers += pairs(["i_gain"] * 4, "pgain") + [("vdd", "vdd")]
+gain_row = (2.0, "pgain", *chain("vdd", fingers), [7, 18])
 
-# pcore: xmocore is 63 fingers of 20/2 um, so its last finger stands alone at the right end, where
-# the dummy's drain side is i_core
-strips, gates = units_row(["xmocore"] * 16 + ["xpc"] * 4 + ["xmocore"] * 15,
-                          {"xpc": "pcore", "xmocore": "i_core"}, "pcore", lone="i_core")
-core_x, y = mirror_strips(y, 2.0, strips, gates, "pcore")
-rail("vdd", core_x, y, NSDM)
+pbias_x, y = mirror_band(y, [pbias_row, gain_row])
+
+# ptrack: 40/4 um fingers, the diode in the middle and xmogaintrack's odd fingers at the two ends
+fingers = [("vdd", "i_gain"), ("ptrack", "vdd")]
+fingers += pairs(["i_gain"] * 4 + ["ptrack"] * 2 + ["i_gain"] * 4, "ptrack")
+fingers += [("ptrack", "i_gain"), ("vdd", "vdd")]
+track_row = (4.0, "ptrack", *chain("vdd", fingers), [6, 12, 18])
+
+# pcore: 40/2 um fingers, the diode in the middle
+fingers = [("vdd", "vdd")] + pairs(["i_core"] * 8 + ["pcore"] * 2 + ["i_core"] * 8, "pcore") + [("vdd", "vdd")]
+core_row = (2.0, "pcore", *chain("vdd", fingers), [9, 19, 29])
+
+track_x, y = mirror_band(y, [track_row, core_row])
+rail("vdd", track_x, y, NSDM)
 y += 0.5
 
-right = max(x_small_n, mult_x, mxgain_x, res_x, x_small_p, pbias_x, track_x, gain_x, core_x) + 1.0
+right = max(x_small_n, mxgain_x, res_x, x_small_p, pbias_x, track_x) + 1.0
 draw.rect(NWELL, X0 - 2.0, well_y, right + 1.0, y + 0.5)
 
 

@@ -27,16 +27,16 @@ rtrim2 trim2_source trim2 1k
 * load's charging and the trapezoidal rule's ringing on it. Each copy is scaled by its finger count.
 ecore_gate core_gate 0 xdut.xbias.pcore 0 1
 ecore_drain core_drain 0 xdut.i_core 0 1
-xref_core core_drain core_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=2.8 as=2.8 pd=20.28 ps=20.28
+xref_core core_drain core_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=5.6 as=5.6 pd=40.28 ps=40.28
 ebias_gate bias_gate 0 xdut.xbias.pbias 0 1
 egain_gate gain_gate 0 xdut.xbias.pgain 0 1
 etrack_gate track_gate 0 xdut.xbias.ptrack 0 1
 egain_drain gain_drain 0 xdut.i_gain 0 1
-xref_gain gain_drain bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=2.8 as=2.8 pd=20.28 ps=20.28
-xref_gaincore gain_drain gain_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=2.8 as=2.8 pd=20.28 ps=20.28
-xref_gaintrack gain_drain track_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=2.8 as=2.8 pd=20.28 ps=20.28
+xref_gain gain_drain bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=5.6 as=5.6 pd=40.28 ps=40.28
+xref_gaincore gain_drain gain_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=5.6 as=5.6 pd=40.28 ps=40.28
+xref_gaintrack gain_drain track_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=5.6 as=5.6 pd=40.28 ps=40.28
 ebuf_drain buf_drain 0 xdut.i_buf 0 1
-xref_buf buf_drain bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=2.8 as=2.8 pd=20.28 ps=20.28
+xref_buf buf_drain bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=5.6 as=5.6 pd=40.28 ps=40.28
 
 * SOLVER
 * KLU takes the extracted netlists about 1.4 times faster than the default solver, with the same
@@ -48,9 +48,9 @@ save i(vdd) @m.xref_core.msky130_fd_pr__pfet_01v8[id] @m.xref_gain.msky130_fd_pr
 
 * live operating point, the reference of the settling band
 op
-let core_id = 63 * @m.xref_core.msky130_fd_pr__pfet_01v8[id]
-let gain_id = 14 * @m.xref_gain.msky130_fd_pr__pfet_01v8[id] + 38 * @m.xref_gaincore.msky130_fd_pr__pfet_01v8[id] + 36 * @m.xref_gaintrack.msky130_fd_pr__pfet_01v8[id]
-let buf_id = 8 * @m.xref_buf.msky130_fd_pr__pfet_01v8[id]
+let core_id = 32 * @m.xref_core.msky130_fd_pr__pfet_01v8[id]
+let gain_id = 7 * @m.xref_gain.msky130_fd_pr__pfet_01v8[id] + 19 * @m.xref_gaincore.msky130_fd_pr__pfet_01v8[id] + 18 * @m.xref_gaintrack.msky130_fd_pr__pfet_01v8[id]
+let buf_id = 4 * @m.xref_buf.msky130_fd_pr__pfet_01v8[id]
 let i_core_ua = abs(core_id) * 1e6
 let i_gain_ua = abs(gain_id) * 1e6
 let i_buf_ua = abs(buf_id) * 1e6
@@ -61,9 +61,9 @@ tran 2n 17u 0 5n
 meas tran ipd avg i(vdd) from=11u to=12u
 let pd_current_ua = -ipd * 1e6
 print pd_current_ua
-let core_id = 63 * @m.xref_core.msky130_fd_pr__pfet_01v8[id]
-let gain_id = 14 * @m.xref_gain.msky130_fd_pr__pfet_01v8[id] + 38 * @m.xref_gaincore.msky130_fd_pr__pfet_01v8[id] + 36 * @m.xref_gaintrack.msky130_fd_pr__pfet_01v8[id]
-let buf_id = 8 * @m.xref_buf.msky130_fd_pr__pfet_01v8[id]
+let core_id = 32 * @m.xref_core.msky130_fd_pr__pfet_01v8[id]
+let gain_id = 7 * @m.xref_gain.msky130_fd_pr__pfet_01v8[id] + 19 * @m.xref_gaincore.msky130_fd_pr__pfet_01v8[id] + 18 * @m.xref_gaintrack.msky130_fd_pr__pfet_01v8[id]
+let buf_id = 4 * @m.xref_buf.msky130_fd_pr__pfet_01v8[id]
 wrdata startup.dat core_id gain_id buf_id
 .endc
 .end

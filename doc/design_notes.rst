@@ -1052,12 +1052,14 @@ sits left of the follower with R_b beside it, and C_s and R_top on the right.
 Bias layout
 ~~~~~~~~~~~
 
-``layout/bias.py`` draws the bias in 227 by 181 um (41,300 um2). Each net has an upright met3 line
-in a channel on the left and met2 lines across each band of devices. The multiplier is one row of
-5/4 um fingers ordered BBBBABBBB BBBBABBBB (xn1 as A), with a dummy on vss between the sources on
-vss and those on degen. The pbias, ptrack, pgain and pcore mirrors are one row each of 20 um
-fingers with a dummy at each end, the reference in the middle and every output placed
-symmetrically about it. All pfets share one n-well on vdd. The resistors are straight segments:
+``layout/bias.py`` draws the bias in 233 by 174 um (40,720 um2 in signoff's figure). Each net has an
+upright met3 line in a channel on the left and met2 lines across each band of devices. The
+multiplier is one row of 10/4 um fingers ordered B4 A B8 A B4 (xn1 as A), with dummies on vss
+between the sources on vss and those on degen. The pbias, ptrack, pgain and pcore mirrors are rows
+of 40 um fingers, one a 40/4 or 40/2 unit, two rows side by side, with a dummy at each end, the
+reference in the middle and every output placed symmetrically about it. Tap columns break the rows
+at vdd strips, symmetric about the middle and at most 28 um apart, so that no diffusion lies more
+than 15 um from a tap. All pfets share one n-well on vdd. The resistors are straight segments:
 
 .. list-table::
    :header-rows: 1
@@ -1085,9 +1087,23 @@ extracted bias and on its schematic and compares i_core, i_gain, i_buf and the s
 0.20% at worst (ss_cold) against 0.5%. A layout fault, the tail divider drawn in 19.06 um segments
 so that both resistors are 2.8% short and their ratio holds, is caught by LVS alone.
 
-- **Latch-up (Magic LU.3), 92 errors.** pfet diffusion lay more than 15 um from an n-tap, because
-  each vdd rail was as long as its own row. Every rail now spans the whole n-well, with one more
-  over the top row.
+- **The first drawing, with 20 um fingers, made the whole circuit twice as slow to simulate.** Its
+  extraction held 310 MOS devices against 51 in the schematic, and one harmonics deck at ss_hot ran
+  2.1 times as long as with the bias's schematic (both decks started together). Merging the
+  extracted bias's parallel fingers in a scratch copy brought it back to the schematic's time, while
+  deleting its 862 coupling capacitors did not, so the device count was the cost. With 40 um mirror
+  fingers, 10/4 um multiplier fingers and 16 um xmx fingers the extraction holds 178 devices, and the
+  same deck runs in 0.68 of the time (two pairs of runs started together, 0.676 and 0.678). xmocore
+  went from 1260 to 1280 um (8.0 xpc) to be a whole number of fingers.
+- **The wider multiplier fingers fall in another bin of the kit's nfet model** (5 um fingers in the
+  5 to 7 um bin, 10 um in the 7 to 100 um bin). The constant-gm current falls 3% at ss_hot (i_buf
+  47.55 to 46.05 uA), which takes h2 at ss_hot from 60.51 to 60.11 mV. The schematic with 5 um
+  fingers gives i_buf back; they would cost 18 more extracted devices.
+- **xmr drawn as one 5.5 um finger** also changed bin and raised i_core by 8% at ss_hot, which took
+  h2 there to 58.0 mV. It stays two fingers of 2.75 um.
+- **Latch-up (Magic LU.3).** With 20 um fingers, 92 errors: each vdd rail was as long as its own
+  row; every rail now spans the whole n-well. With 40 um fingers, 201 more: a rail under a 40 um
+  finger leaves its far end too far from a tap, hence the tap columns.
 - **xmocore came out 1240 um wide against 1260 um.** The row builder dropped the 63rd finger and the
   right-hand dummies. Every row now ends with its dummy, and the lone finger stands just before it.
 - **Device probes do not survive the bias's extraction.** ``startup.sp`` and ``gain_ac.sp`` read

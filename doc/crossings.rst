@@ -51,8 +51,8 @@ bench of each block was run once more at these crossings:
 
 ``make crossings`` runs ``runs/crossings.toml``, which CI does not run: pair_dc for the core,
 gain_ac for the gain stage, startup for the bias, and harmonics for the whole circuit with the buffer
-and the control logic. The core and the gain stage are simulated from their extracted layouts, the
-other blocks from their schematics, at trim code 4 and without mismatch.
+and the control logic. The core, the gain stage, the buffer and the bias are simulated from their
+extracted layouts and the control logic from its netlist, at trim code 4 and without mismatch.
 
 Results
 -------
@@ -73,87 +73,89 @@ Results
    * - ss_cold_1v62
      - 0.243
      - 81
-     - 13.21
-     - 243
-     - 256
-     - 0.56
-     - 81.6
-     - 31.9
-     - 6.30
+     - 12.48
+     - 238
+     - 276
+     - 0.81
+     - 77.0
+     - 31.2
+     - 6.23
    * - ss_cold_1v98
      - 0.245
-     - 79
-     - 15.86
-     - 356
-     - 185
-     - 0.49
-     - 95.3
-     - 32.9
-     - 7.00
+     - 80
+     - 15.14
+     - 351
+     - 206
+     - 0.61
+     - 91.4
+     - 32.1
+     - 6.93
    * - ff_hot_1v62
-     - 0.239
-     - 194
-     - 9.69
-     - 210
-     - 221
-     - 0.38
-     - 67.2
-     - 49.4
-     - 5.56
+     - 0.240
+     - 193
+     - 9.22
+     - 207
+     - 237
+     - 0.56
+     - 61.3
+     - 45.4
+     - 5.53
    * - ss_lowrc_cold
      - 0.259
      - 67
-     - 12.69
-     - 209
-     - 316
-     - 0.45
-     - 72.1
-     - 33.0
-     - 7.57
+     - 12.02
+     - 204
+     - 339
+     - 0.65
+     - 67.7
+     - 32.7
+     - 7.47
    * - ss_lowrc_hot
      - 0.263
      - 142
-     - 9.57
-     - 177
-     - 211
-     - 0.42
-     - 58.9
-     - 54.8
-     - 5.86
+     - 9.15
+     - 173
+     - 232
+     - 0.63
+     - 55.6
+     - 52.4
+     - 5.76
    * - ff_highrc_cold
-     - 0.225
+     - 0.226
      - 127
-     - 16.31
-     - 381
-     - 208
-     - 0.48
-     - 110.1
+     - 15.46
+     - 378
+     - 225
+     - 0.59
+     - 103.2
      - 30.2
-     - 6.65
+     - 6.64
    * - ff_highrc_hot
      - 0.215
      - 214
-     - 11.53
-     - 324
-     - 241
-     - 0.57
-     - 86.7
-     - 38.6
-     - 4.59
+     - 10.90
+     - 322
+     - 251
+     - 0.66
+     - 79.4
+     - 40.3
+     - 4.58
 
-Every crossing now holds the row that the signed-off corners hold, h2 at least 50 mV, with 58.9 mV at
-ss_lowrc_hot the lowest. The gain stage keeps a gain of at least 9.57 at 2.4 GHz and at least 177 mV
-of margin at M_cs and 185 mV at the cascode, the tail keeps at least 67 mV over its Vdsat at trim
-code 4, the bias settles within 0.57 us, and h4 stays at least 30.2 dB under h2. These figures come
-from ``make crossings`` on this revision (pair of 120/0.46 um a side, the tail 31% up, the sink at
-0.75 mA, the redrawn core and gain stage), at trim code 4.
+Every crossing holds the row that the signed-off corners hold, h2 at least 50 mV, with 55.6 mV at
+ss_lowrc_hot the lowest. The gain stage keeps a gain of at least 9.15 at 2.4 GHz and at least 173 mV
+of margin at M_cs and 206 mV at the cascode, the tail keeps at least 67 mV over its Vdsat at trim
+code 4, the bias settles within 0.81 us, and h4 stays at least 30.2 dB under h2. These figures come
+from ``make crossings`` on this revision, with all four analog blocks simulated from their extracted
+layouts, at trim code 4. With only the core and the gain stage drawn, the revision before gave
+58.9 mV at ss_lowrc_hot; the drawn buffer and bias take 0.5 dB there, as at ss_hot.
 
 The trim ends at the crossings
 ------------------------------
 
 ``runs/crossings.toml`` now also holds the trim-ends row of the signed-off corners, sqrt(2)*Vov0 at
 least 0.21 V at codes 0 and 7 (``signoff sim runs/crossings.toml pair_dc --samples 0 --at
-code=0,7``). It misses at two crossings, both at code 0 with fast devices and high resistors:
+code=0,7``). With all four blocks drawn it misses at one crossing, at code 0 with fast devices and high
+resistors, and ff_highrc_cold sits on the bound (0.2102 V):
 
 .. list-table::
    :header-rows: 1
@@ -163,25 +165,25 @@ code=0,7``). It misses at two crossings, both at code 0 with fast devices and hi
      - code 7
      - tail margin at code 7 (mV)
    * - ff_highrc_cold
-     - **0.210 V**
-     - 0.236 V
+     - 0.210 V
+     - 0.237 V
      - 121
    * - ff_highrc_hot
-     - **0.200 V**
-     - 0.225 V
+     - **0.201 V**
+     - 0.226 V
      - 208
    * - ss_lowrc_cold
-     - 0.243 V
+     - 0.242 V
      - 0.271 V
      - 61
 
 At ff_highrc_hot with code 0 the pair reaches the edge of its linear range at the LO's 0.2 V peak.
-The landed revision gave the same 0.200 V there, so this is not new with the larger pair. The cause
+The revisions before gave 0.200 V there, so this is not new with the larger pair. The cause
 is the tail law's process term (Vov0 at ff_highrc_hot is 15 mV under tt at code 4, see the design
 notes, "Margin, second pass"). Code 0 takes the tail to 32/36 of its value, which a trim after test
 would choose for a part with a high output level, not for a fast part with high resistors, whose
 output is already low. The row is listed in ``signoff/pending`` with its figure. The tail's lowest
-margin at the crossings is 60.5 mV, at ss_lowrc_cold with code 7.
+margin at the crossings is 60.6 mV, at ss_lowrc_cold with code 7.
 
 The miss at ss_lowrc_hot, closed
 --------------------------------

@@ -1,5 +1,5 @@
 .. Generated from doc/datasheet.rst.in by python3 -m lodoubler.datasheet (make datasheet), with the
-   plots datasheet_*.png, from the sign-off runs doubler, core, gain.
+   plots datasheet_*.png, from the sign-off runs doubler, bias, buffer, core, gain.
 
 LO frequency doubler
 ====================
@@ -41,7 +41,7 @@ Pins and operating conditions
    * - out
      - output
      - second harmonic of the LO
-     - 0.83 V DC at tt, drives 100 fF
+     - 0.82 V DC at tt, drives 100 fF
    * - pd
      - input
      - power-down, active high, every branch off and the gate lines at their rails
@@ -105,8 +105,8 @@ The LO is balanced and runs from 0.8 to 1.25 GHz. Every row except the trim rows
 Performance
 -----------
 
-The figures come from the last whole runs of doubler, core, gain,
-whose verdicts were PASS, PASS, PASS. Rows over mismatch take 30
+The figures come from the last whole runs of doubler, bias, buffer, core, gain,
+whose verdicts were PASS, PASS, PASS, PASS, PASS. Rows over mismatch take 30
 fixed-seed samples at each of their corners. Typical is the figure at tt, or the worst of the
 samples or trim codes at tt. Worst is the figure with the least margin, and At names its run.
 Stretch rows gate nothing. Netlist is signoff's label of a row's runs: schematic where a cell was
@@ -132,8 +132,8 @@ Whole circuit
 
        second harmonic at the output, 1.2 GHz input, 100 fF load
      - at least 50 mV
-     - 85.14 mV
-     - 85.14 mV
+     - 79.7 mV
+     - 79.7 mV
      - tt
      - met
      - schematic
@@ -141,8 +141,8 @@ Whole circuit
 
        second harmonic at 2.4 GHz into 100 fF, drawn blocks extracted
      - at least 50 mV
-     - 85.14 mV
-     - 63.67 mV
+     - 79.7 mV
+     - 60.1 mV
      - ss_hot
      - met
      - schematic
@@ -150,35 +150,35 @@ Whole circuit
 
        output second harmonic over fundamental, worst sample
      - at least 22 dB
-     - 26.69 dB
-     - 25.53 dB
-     - ss_hot sample 28
+     - 27.8 dB
+     - 26.72 dB
+     - ss_hot sample 26
      - met
      - schematic
    * - ``h3_rejection``
 
        output second harmonic over third, worst sample
      - at least 25 dB
-     - 56.01 dB
-     - 52.62 dB
-     - ss_cold sample 28
+     - 57.6 dB
+     - 54.26 dB
+     - ss_cold sample 14
      - met
      - schematic
    * - ``h4_rejection``
 
        output second harmonic over fourth, worst sample
      - at least 25 dB
-     - 34.86 dB
-     - 31.06 dB
-     - ss_cold sample 30
+     - 34.32 dB
+     - 30.51 dB
+     - ss_cold sample 17
      - met
      - schematic
    * - ``h2_flatness``
 
        spread of the output second harmonic over 0.8 to 1.25 GHz input, drawn blocks extracted
      - at most 6 dB
-     - 1.785 dB
-     - 2.874 dB
+     - 1.935 dB
+     - 2.925 dB
      - ss_hot
      - met
      - schematic
@@ -186,8 +186,8 @@ Whole circuit
 
        bias within 2% of its final value, counted from the end of a 1 us supply ramp
      - at most 1 us
-     - 0.483 us
-     - 0.5568 us
+     - 0.6204 us
+     - 0.8052 us
      - ss_cold
      - met
      - schematic
@@ -195,8 +195,8 @@ Whole circuit
 
        average supply current with the LO applied
      - at most 6 mA
-     - 5.696 mA
-     - 5.696 mA
+     - 5.646 mA
+     - 5.646 mA
      - tt
      - met
      - schematic
@@ -204,8 +204,8 @@ Whole circuit
 
        model second harmonic against the transistors, absolute difference
      - at most 1.5 dB
-     - 0.1161 dB
-     - 0.1641 dB
+     - 0.1071 dB
+     - 0.153 dB
      - ff_hot
      - met
      - schematic
@@ -213,8 +213,8 @@ Whole circuit
 
        additive output phase noise at 10 MHz offset, linear .noise estimate
      - at most -135 dBc/Hz
-     - -133.2 dBc/Hz
-     - -131.6 dBc/Hz
+     - -133.7 dBc/Hz
+     - -131.9 dBc/Hz
      - ss_hot
      - missed (stretch)
      - schematic
@@ -267,8 +267,8 @@ Whole circuit
 
        pair overdrive Vov0 at the operating point, held by the tail law
      - at least 0.165, at most 0.21 V
-     - 0.1673 V
-     - 0.1673 V
+     - 0.1676 V
+     - 0.1676 V
      - tt
      - met
      - schematic
@@ -276,8 +276,8 @@ Whole circuit
 
        sqrt(2)*Vov0, the differential input peak at which one device cuts off; the LO gives 0.2 V
      - at least 0.23 V
-     - 0.2367 V
-     - 0.2367 V
+     - 0.237 V
+     - 0.237 V
      - tt
      - met
      - schematic
@@ -294,8 +294,8 @@ Whole circuit
 
        src above the tail units' Vdsat, from one unit held at src and i_core; lowest at ss_cold, where the pair's threshold is highest
      - at least 50 mV
-     - 142.1 mV
-     - 81.1 mV
+     - 141.7 mV
+     - 81.26 mV
      - ss_cold
      - met
      - schematic
@@ -303,17 +303,17 @@ Whole circuit
 
        the tail's margin on every one of 30 mismatch samples at trim codes 0 and 7; code 7 gives the most tail and the lowest src
      - at least 50 mV
-     - 128.3 mV
-     - 67.74 mV
-     - ss_cold code=7 sample 20
+     - 123.7 mV
+     - 64.25 mV
+     - ss_cold code=7 sample 16
      - met
      - schematic
    * - ``gain_stage_2g4``
 
        gain stage voltage gain at 2.4 GHz, gate to drain, with the buffer as its load
      - at least 8
-     - 12.53
-     - 9.342
+     - 11.84
+     - 8.843
      - ss_hot
      - met
      - schematic
@@ -321,8 +321,8 @@ Whole circuit
 
        spread of the tail reference current over mismatch, sigma over mean
      - at most 0.025
-     - 0.01032
-     - 0.01032
+     - 0.009677
+     - 0.009677
      - tt, sigma/mean of 30 samples
      - met
      - schematic
@@ -330,8 +330,8 @@ Whole circuit
 
        spread of the gain stage's bias current over mismatch, sigma over mean
      - at most 0.025
-     - 0.003492
-     - 0.003492
+     - 0.004289
+     - 0.004289
      - tt, sigma/mean of 30 samples
      - met
      - schematic
@@ -339,8 +339,8 @@ Whole circuit
 
        spread of the buffer's bias current over mismatch, sigma over mean
      - at most 0.025
-     - 0.007497
-     - 0.007497
+     - 0.008723
+     - 0.008723
      - tt, sigma/mean of 30 samples
      - met
      - schematic
@@ -348,8 +348,8 @@ Whole circuit
 
        M_cs's drain (mid) above its Vdsat, from a reference device held at the stage's node voltages
      - at least 50 mV
-     - 254.9 mV
-     - 188.8 mV
+     - 250.9 mV
+     - 185.1 mV
      - ss_hot
      - met
      - schematic
@@ -357,8 +357,8 @@ Whole circuit
 
        the cascode's drain (drn) above mid plus its Vdsat; the stage loses its gain at the hot corners once this closes
      - at least 50 mV
-     - 296.2 mV
-     - 174.7 mV
+     - 314.2 mV
+     - 190.3 mV
      - ff_hot
      - met
      - schematic
@@ -366,35 +366,35 @@ Whole circuit
 
        spread of M_cs's drain current over mismatch, the gain stage extracted and fed by the bias block's schematic; its replica is a quarter of M_cs
      - at most 0.025
-     - 0.02371
-     - 0.02371
+     - 0.02379
+     - 0.02379
      - tt, sigma/mean of 30 samples
      - met
-     - schematic
+     - configured
    * - ``common_source_headroom_mismatch``
 
        M_cs's drain above its Vdsat on every one of 30 mismatch samples
      - at least 50 mV
-     - 246.1 mV
-     - 180.9 mV
-     - ss_hot sample 9
+     - 242.9 mV
+     - 178.2 mV
+     - ss_hot sample 21
      - met
      - schematic
    * - ``cascode_headroom_mismatch``
 
        the cascode's margin on every one of 30 mismatch samples; the replica's offset moves drn
      - at least 50 mV
-     - 247.8 mV
-     - 131.6 mV
-     - ff_hot sample 26
+     - 267.8 mV
+     - 150.9 mV
+     - ff_hot sample 16
      - met
      - schematic
    * - ``bias_live_core``
 
        tail reference at the live operating point that the settling band is centred on
      - at least 40 uA
-     - 165.6 uA
-     - 111.5 uA
+     - 166 uA
+     - 111.3 uA
      - ss_hot
      - met
      - schematic
@@ -402,8 +402,8 @@ Whole circuit
 
        supply current with pd asserted and the LO at its common mode
      - at most 10 uA
-     - 0.1088 uA
-     - 0.1476 uA
+     - 0.1094 uA
+     - 0.1485 uA
      - ss_hot
      - met
      - schematic
@@ -411,26 +411,26 @@ Whole circuit
 
        second harmonic at the output, worst of the 30 mismatch samples that the rejection rows run
      - at least 50 mV
-     - 82.07 mV
-     - 61.82 mV
-     - ss_hot sample 17
+     - 76.52 mV
+     - 57.86 mV
+     - ss_hot sample 12
      - met
      - schematic
    * - ``supply_current_mismatch``
 
        supply current, worst of the 30 mismatch samples at tt
      - at most 6 mA
-     - 5.878 mA
-     - 5.878 mA
-     - tt sample 20
+     - 5.876 mA
+     - 5.876 mA
+     - tt sample 16
      - met
      - schematic
    * - ``trim_ends_linear_range``
 
        sqrt(2)*Vov0 at trim codes 0 and 7; the pair must never cut off under the 0.2 V LO peak
      - at least 0.21 V
-     - 0.2209 V
-     - 0.2209 V
+     - 0.2212 V
+     - 0.2212 V
      - tt code=0
      - met
      - schematic
@@ -438,8 +438,8 @@ Whole circuit
 
        second harmonic at the output at trim codes 0 and 7
      - at least 50 mV
-     - 80.67 mV
-     - 61.28 mV
+     - 75.48 mV
+     - 57.83 mV
      - ss_hot code=7
      - met
      - schematic
@@ -447,8 +447,8 @@ Whole circuit
 
        second harmonic at the output, 1.2 GHz input; 1.6 dB over 50 mV
      - at least 60 mV
-     - 85.14 mV
-     - 63.67 mV
+     - 79.7 mV
+     - 60.1 mV
      - ss_hot
      - met
      - schematic
@@ -456,8 +456,8 @@ Whole circuit
 
        second harmonic at the output with 1.25 GHz input, the top of the band; the window row alone would let it fall under 50 mV
      - at least 55 mV
-     - 82.76 mV
-     - 60.93 mV
+     - 77.44 mV
+     - 57.62 mV
      - ss_hot
      - met
      - schematic
@@ -465,20 +465,68 @@ Whole circuit
 
        second harmonic at the output, worst of the 30 mismatch samples; 0.8 dB over 50 mV
      - at least 55 mV
-     - 82.07 mV
-     - 61.82 mV
-     - ss_hot sample 17
+     - 76.52 mV
+     - 57.86 mV
+     - ss_hot sample 12
      - met
      - schematic
    * - ``fundamental_rejection_margin``
 
        output second harmonic over fundamental, worst of the 30 samples; 3 dB over 22 dB
      - at least 25 dB
-     - 26.69 dB
-     - 25.53 dB
-     - ss_hot sample 28
+     - 27.8 dB
+     - 26.72 dB
+     - ss_hot sample 26
      - met
      - schematic
+
+Drawn block, bias
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 9 9 11 9 17
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - At
+     - Status
+     - Netlist
+   * - ``bias_output_difference``
+
+       largest difference of i_core, i_gain, i_buf and the supply current between the extracted bias and its schematic, at the live operating point into the loads that the outputs feed; the extraction carries capacitance only, so at DC the drawn devices and segments alone can differ, and 0.5% is half the mismatch spread of i_core (1.03% sigma at tt)
+     - at most 0.5 %
+     - 0.0114 %
+     - 0.2388 %
+     - ss_hot
+     - met
+     - layout
+
+Drawn block, buffer
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 9 9 11 9 17
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - At
+     - Status
+     - Netlist
+   * - ``buffer_2g4``
+
+       drn to out at 2.4 GHz on the extracted buffer into 100 fF with the well junction, drn driven through R_L as the kit's device with its own capacitance, i_buf from the bias block's schematic; the schematic gives 0.851 at ff_hot, its worst corner, and the extraction costs 0.22 dB there and 0.41 dB at ss_hot, most of it C_b's met3 plate on drn and the follower's gate wiring on gb (the bench also prints out over drn itself)
+     - at least 0.815
+     - 0.855
+     - 0.8285
+     - ff_hot
+     - met
+     - layout
 
 Drawn block, core
 ~~~~~~~~~~~~~~~~~
@@ -498,8 +546,8 @@ Drawn block, core
 
        h2 at src into the gain stage, LO 0.1 V peak a side at 1.2 GHz, code 4, both blocks fed by the bias block's schematic; the schematic gives 7.30 mV at ff_cold, its worst corner, and the bound leaves 0.5 dB for the extraction
      - at least 6.9 mV
-     - 8.769 mV
-     - 8.075 mV
+     - 8.761 mV
+     - 8.078 mV
      - ss_cold
      - met
      - layout
@@ -531,8 +579,8 @@ Drawn block, gain
 
        gate to drain at 2.4 GHz on the extracted stage, src driven from 50 Ohm, fed by the bias block's schematic, the buffer as load; the doubler's gain_stage_2g4 row needs 8 (the bench also prints src to drain)
      - at least 8
-     - 12.69
-     - 9.606
+     - 12.56
+     - 9.587
      - ss_hot
      - met
      - layout
@@ -552,8 +600,8 @@ netlist in Icarus (control_bench) and take the control block through the flow (c
      - Schematic
    * - doubler
      - band
-     - core, gain
-     - bias, buffer, control
+     - bias, buffer, core, gain
+     - control
    * - doubler
      - control_bench
      - 
@@ -564,36 +612,44 @@ netlist in Icarus (control_bench) and take the control block through the flow (c
      - 
    * - doubler
      - gain_ac
-     - core, gain
-     - bias, buffer, control
+     - bias, buffer, core, gain
+     - control
    * - doubler
      - gain_stage
-     - gain
-     - bias, buffer
+     - bias, buffer, gain
+     - 
    * - doubler
      - harmonics
-     - core, gain
-     - bias, buffer, control
+     - bias, buffer, core, gain
+     - control
    * - doubler
      - model
-     - core, gain
-     - bias, buffer, control
+     - bias, buffer, core, gain
+     - control
    * - doubler
      - noise
-     - core, gain
-     - bias, buffer, control
+     - bias, buffer, core, gain
+     - control
    * - doubler
      - pair_dc
-     - core, gain
-     - bias, buffer, control
+     - bias, buffer, core, gain
+     - control
    * - doubler
      - pair_lod
      - core
      - 
    * - doubler
      - startup
-     - core, gain
-     - bias, buffer, control
+     - bias, buffer, core, gain
+     - control
+   * - bias
+     - bias_outputs
+     - bias
+     - 
+   * - buffer
+     - buffer_ac
+     - buffer
+     - 
    * - core
      - core_h2
      - core
@@ -651,19 +707,19 @@ the model's except the transistors' h2, from the harmonics testbench.
      - About
    * - ``vov0_v``
      - V
-     - 0.1882
-     - 0.2103
-     - 0.1717
-     - 0.2117
-     - 0.1713
+     - 0.1886
+     - 0.2102
+     - 0.1715
+     - 0.2125
+     - 0.172
      - pair overdrive, fitted to the core's DC sweep of the differential input
    * - ``eta``
      - 
-     - 0.2603
-     - 0.3087
-     - 0.2474
-     - 0.2854
-     - 0.2428
+     - 0.2605
+     - 0.3083
+     - 0.2473
+     - 0.286
+     - 0.243
      - body factor with the tail's output conductance, from src against the LO common mode
    * - ``lo_amplitude_v``
      - V
@@ -683,67 +739,67 @@ the model's except the transistors' h2, from the harmonics testbench.
      - LO peak per side at the gates at 1.2 GHz
    * - ``source_resistance_ohm``
      - Ohm
-     - 32.42
-     - 22.17
-     - 45.32
-     - 20.85
-     - 41.92
+     - 32.37
+     - 22.18
+     - 45.38
+     - 20.79
+     - 41.73
      - src's impedance at DC
    * - ``source_gain_h2``
      - 
-     - 0.8007
-     - 0.86
-     - 0.7308
-     - 0.8552
-     - 0.7315
+     - 0.8144
+     - 0.8733
+     - 0.7403
+     - 0.8714
+     - 0.7461
      - src's impedance at 2.4 GHz over its DC value, the source pole
    * - ``coupling_h2``
      - 
-     - 0.8923
-     - 0.9053
+     - 0.8928
+     - 0.9055
      - 0.9106
-     - 0.8638
-     - 0.871
+     - 0.8657
+     - 0.8723
      - C_c's division into the gain stage's gate at 2.4 GHz
    * - ``gm_ms``
      - mS
-     - 24.5
-     - 24.06
-     - 16.71
-     - 38.13
-     - 27.88
+     - 24.21
+     - 23.73
+     - 16.5
+     - 37.71
+     - 27.61
      - gain stage transconductance, gain over drn's resistance at 100 MHz
    * - ``output_resistance_ohm``
      - Ohm
-     - 564.3
-     - 623.1
-     - 663.5
-     - 455.6
-     - 481.1
+     - 575.4
+     - 635.6
+     - 676.6
+     - 464.6
+     - 491.2
      - drn's resistance at 100 MHz
    * - ``drain_pole_ghz``
      - GHz
-     - 5.734
-     - 5.002
-     - 4.364
-     - 5.975
-     - 4.42
+     - 4.133
+     - 3.802
+     - 3.472
+     - 4.384
+     - 3.615
      - one-pole reading of drn's impedance at 2.4 GHz
    * - ``stage_gain_h2``
      - 
-     - 12.53
-     - 13.21
-     - 9.342
-     - 16.13
-     - 11.83
+     - 11.84
+     - 12.48
+     - 8.843
+     - 15.35
+     - 11.32
      - gain stage, gate to drn, at 2.4 GHz
    * - ``follower_gain_h2``
      - 
-     - 0.883
-     - 0.8606
-     - 0.8582
-     - 0.9013
-     - 0.9007
+     - 0.8597
+     - 0.8426
+     - 0.8424
+     - 0.8627
+     - 0.8499
      - follower, drn to out into 100 fF with the top level's wire loads, at 2.4 GHz
 
 Agreement with the transistors, where ``model_agreement`` allows at most 1.5 dB:
@@ -756,25 +812,25 @@ Agreement with the transistors, where ``model_agreement`` allows at most 1.5 dB:
      - h2, transistors (mV)
      - Difference (dB)
    * - tt
-     - 86.28
-     - 85.14
-     - 0.1161
+     - 80.69
+     - 79.7
+     - 0.1071
    * - ss_cold
-     - 82.68
-     - 81.63
-     - 0.1107
+     - 77.77
+     - 76.98
+     - 0.08904
    * - ss_hot
-     - 64.65
-     - 63.67
-     - 0.1327
+     - 60.98
+     - 60.1
+     - 0.1255
    * - ff_cold
-     - 101.4
-     - 100.7
-     - 0.06095
+     - 93.91
+     - 93.4
+     - 0.04708
    * - ff_hot
-     - 82.91
-     - 81.36
-     - 0.1641
+     - 76.18
+     - 74.85
+     - 0.153
 
 In the first table below, each imbalance alone brings the fundamental rejection at out down to
 its limit, at least 22 dB. The budget after it gives the rejection in dB
@@ -789,30 +845,30 @@ that each error alone leaves.
      - Pair offset (mV)
      - Beta (%)
    * - tt
-     - 0.1554
-     - 1.022
-     - 3.103
-     - 1.831
+     - 0.1504
+     - 0.9897
+     - 3.007
+     - 1.773
    * - ss_cold
-     - 0.1352
-     - 0.8889
-     - 3.069
-     - 1.59
+     - 0.1326
+     - 0.8718
+     - 3.004
+     - 1.558
    * - ss_hot
-     - 0.1481
-     - 0.9767
-     - 2.657
-     - 1.75
+     - 0.1449
+     - 0.9562
+     - 2.595
+     - 1.712
    * - ff_cold
-     - 0.1488
-     - 0.978
-     - 3.405
-     - 1.751
+     - 0.1451
+     - 0.9535
+     - 3.33
+     - 1.705
    * - ff_hot
-     - 0.1669
-     - 1.098
-     - 2.979
-     - 1.97
+     - 0.1616
+     - 1.064
+     - 2.898
+     - 1.908
 
 .. list-table::
    :header-rows: 1
@@ -826,88 +882,88 @@ that each error alone leaves.
      - ff_hot
    * - amplitude imbalance
      - 0.05 dB
-     - 31.85
-     - 30.64
-     - 31.43
-     - 31.47
-     - 32.47
+     - 31.57
+     - 30.47
+     - 31.24
+     - 31.25
+     - 32.19
    * - amplitude imbalance
      - 0.1 dB
-     - 25.83
-     - 24.62
-     - 25.41
-     - 25.45
-     - 26.45
+     - 25.54
+     - 24.45
+     - 25.22
+     - 25.23
+     - 26.17
    * - amplitude imbalance
      - 0.2 dB
-     - 19.81
-     - 18.6
-     - 19.39
-     - 19.43
-     - 20.43
+     - 19.53
+     - 18.43
+     - 19.2
+     - 19.21
+     - 20.15
    * - phase imbalance
      - 0.5 degrees
-     - 28.21
-     - 27
-     - 27.82
-     - 27.83
-     - 28.83
+     - 27.93
+     - 26.83
+     - 27.63
+     - 27.61
+     - 28.56
    * - phase imbalance
      - 1 degrees
-     - 22.19
-     - 20.98
-     - 21.8
-     - 21.81
-     - 22.81
+     - 21.91
+     - 20.81
+     - 21.61
+     - 21.59
+     - 22.54
    * - phase imbalance
      - 2 degrees
-     - 16.16
-     - 14.96
-     - 15.77
-     - 15.78
-     - 16.79
+     - 15.89
+     - 14.79
+     - 15.59
+     - 15.56
+     - 16.52
    * - threshold offset
      - 1 mV
-     - 31.83
-     - 31.74
-     - 30.49
-     - 32.64
-     - 31.48
+     - 31.56
+     - 31.55
+     - 30.28
+     - 32.45
+     - 31.24
    * - threshold offset
      - 2 mV
-     - 25.81
-     - 25.72
-     - 24.47
-     - 26.62
-     - 25.46
+     - 25.54
+     - 25.53
+     - 24.26
+     - 26.43
+     - 25.22
    * - threshold offset
      - 4 mV
-     - 19.79
-     - 19.7
-     - 18.45
-     - 20.6
-     - 19.44
+     - 19.52
+     - 19.51
+     - 18.24
+     - 20.41
+     - 19.2
    * - beta mismatch
      - 0.5 %
-     - 33.28
-     - 32.05
-     - 32.88
-     - 32.89
-     - 33.91
+     - 32.99
+     - 31.87
+     - 32.69
+     - 32.66
+     - 33.63
    * - beta mismatch
      - 1 %
-     - 27.26
-     - 26.03
-     - 26.86
-     - 26.87
-     - 27.89
+     - 26.97
+     - 25.85
+     - 26.67
+     - 26.64
+     - 27.61
    * - beta mismatch
      - 2 %
-     - 21.23
-     - 20.01
-     - 20.84
-     - 20.84
-     - 21.87
+     - 20.95
+     - 19.83
+     - 20.65
+     - 20.62
+     - 21.59
 
 Phase noise
 -----------
@@ -929,38 +985,46 @@ phase noise for four LO levels, all in dBc/Hz:
      - LO -135
      - LO -125
    * - tt
-     - -133.2
+     - -133.7
+     - -133.6
+     - -132.6
+     - -127.7
+     - -118.8
+   * - ss_cold
+     - -134.6
+     - -134.5
+     - -133.3
+     - -127.9
+     - -118.9
+   * - ss_hot
+     - -131.9
+     - -131.8
+     - -131.1
+     - -127.2
+     - -118.8
+   * - ff_cold
+     - -135.5
+     - -135.3
+     - -133.9
+     - -128.1
+     - -118.9
+   * - ff_hot
+     - -133.3
      - -133.1
      - -132.2
      - -127.6
      - -118.8
-   * - ss_cold
-     - -134
-     - -133.9
-     - -132.8
-     - -127.8
-     - -118.8
-   * - ss_hot
-     - -131.6
-     - -131.5
-     - -130.8
-     - -127.1
-     - -118.7
-   * - ff_cold
-     - -134.8
-     - -134.6
-     - -133.4
-     - -128.0
-     - -118.9
-   * - ff_hot
-     - -132.9
-     - -132.7
-     - -131.9
-     - -127.5
-     - -118.8
 
 Layout
 ------
+
+.. figure:: layout_bias.png
+
+   The drawn bias cell (make layout).
+
+.. figure:: layout_buffer.png
+
+   The drawn buffer cell (make layout).
 
 .. figure:: layout_core.png
 
@@ -982,10 +1046,10 @@ These items are open in signoff/pending, which CI prints:
    * - Item
      - Reason
    * - ``crossings:spec:trim_ends_linear_range``
-     - best 0.200 V at ff_highrc_hot code 0 (at least 0.21), and 0.210 V at ff_highrc_cold code 0; every other crossing and code gives 0.223 to 0.275 V (make crossings, doc/crossings.rst); the tail law's process term puts ff with high resistors 15 mV under tt, and the landed revision gave the same 0.200 V
-   * - ``layout-buffer``
-     - the buffer is not drawn yet: no layout/buffer.py and no signoff/buffer.toml for its locked corners
-   * - ``layout-bias``
-     - the bias is not drawn yet: no layout/bias.py and no signoff/bias.toml for its locked corners
+     - best 0.201 V at ff_highrc_hot code 0 (at least 0.21); ff_highrc_cold code 0 gives 0.2102 V and every other crossing and code 0.224 to 0.275 V (make crossings with all four blocks drawn, doc/crossings.rst); the tail law's process term puts ff with high resistors 15 mV under tt, and the revisions before gave 0.200 V
+   * - ``datasheet-generator``
+     - lodoubler/datasheet.py with doc/datasheet.rst.in is 428 lines (295 and 133), against at most 322, a third of the 967-line generator it replaced; three recorded attempts (446, 491 and 428 lines, doc/design_notes.rst, "Datasheet") kept every content item and error case at 100 characters a line, and the 361 lines that are neither blank nor comment already exceed the bound
    * - ``layout-macro``
      - the doubler is not assembled as one macro yet: no layout/doubler.py and no signoff/macro.toml for its locked corners
+   * - ``ci-cpu-time``
+     - a clean-clone .ci/run took 123.3 CPU-minutes (user and system) against at most 100, with all four analog blocks extracted in every whole-circuit run; one harmonics deck at ss_hot takes 2.1 times the revision before's (both run together); three recorded attempts: KLU (same figures, 0.7 of the time), the bias redrawn from 310 to 178 extracted devices (0.68), and ngspice's device bypass and a 10 ps time step (both move the figures, not taken), doc/design_notes.rst, "Simulation time"

@@ -1084,7 +1084,7 @@ The schematic holds the same segments, one instance each, because netgen merges 
 series and each drawn segment keeps its own heads. Vov0 moves by at most 0.2 mV at the five
 corners with the segments (``pair_dc``, schematic). The block's own row runs one deck on the
 extracted bias and on its schematic and compares i_core, i_gain, i_buf and the supply current:
-0.20% at worst (ss_cold) against 0.5%. A layout fault, the tail divider drawn in 19.06 um segments
+0.24% at worst (ss_hot) against 0.5%. A layout fault, the tail divider drawn in 19.06 um segments
 so that both resistors are 2.8% short and their ratio holds, is caught by LVS alone.
 
 - **The first drawing, with 20 um fingers, made the whole circuit twice as slow to simulate.** Its
@@ -1116,6 +1116,80 @@ so that both resistors are 2.8% short and their ratio holds, is caught by LVS al
   The startup bench instead copies one finger of each output onto its gate line and its port, as
   gain_ac does for M_cs, and scales it by the finger count: the same 165.4, 395.44 and 50.903 uA at
   the operating point. The copies hold no mismatch of their own, and no startup row runs samples.
+
+Whole circuit, four blocks extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every whole-circuit row now runs on the extracted core, gain stage, buffer and bias, with the wire
+loads between blocks still estimates in ``blocks/doubler.spice``. The clean-clone CI run of this
+revision (``signoff run signoff/doubler.toml``) meets 38 of 38 rows and catches its three faults:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - core and gain stage drawn (revision before)
+     - four blocks drawn
+   * - h2 at ss_hot / tt
+     - 63.7 / 85.1 mV
+     - 60.1 / 79.7 mV
+   * - h2, worst of 30 samples (ss_hot)
+     - 61.8 mV
+     - 57.9 mV
+   * - h2 at 1.25 GHz input (ss_hot)
+     - 60.9 mV
+     - 57.6 mV
+   * - fundamental rejection, worst of 30 samples (ss_hot)
+     - 25.5 dB
+     - 26.7 dB
+   * - gain stage at 2.4 GHz (ss_hot)
+     - 9.34
+     - 8.84
+   * - bias settling (ss_cold)
+     - 0.56 us
+     - 0.81 us
+   * - supply at tt, nominal and worst of 30 samples
+     - 5.70 and 5.88 mA
+     - 5.65 and 5.88 mA
+   * - h2 at ss_lowrc_hot (``make crossings``)
+     - 58.9 mV
+     - 55.6 mV
+
+Every block as its schematic gives 67.3 mV at ss_hot and 86.0 mV at tt (``signoff sim
+signoff/doubler.toml harmonics --schematic --samples 0``), so the four drawings together cost
+0.99 dB at ss_hot and 0.66 dB at tt. h2 at ss_hot keeps 0.1 mV over the 60 mV margin row, which is
+now all the room the macro's wires have there. The guard run (``make guard``: the four blocks drawn and a second set
+of inter-block wire loads, 20 fF on src, 10 fF on drn and out, 20 fF on each bias line and 15 fF on
+each LO pin) gives 55.9 mV at ss_hot and 53.4 mV there at 1.25 GHz input, at least 71.7 mV at the
+other corners. The draws of the mismatch samples are a new set,
+since the bias's devices are now drawn ones, and the worst rejection sample is sample 26 at ss_hot.
+The bias settles more slowly drawn (0.81 against 0.55 us at ss_cold); no run isolated the cause.
+
+Simulation time
+~~~~~~~~~~~~~~~
+
+The extracted bias and buffer make each whole-circuit deck larger (2908 equations against 1848),
+with the same 5343 time points and about 14,400 iterations in a harmonics run at ss_hot. Run side by
+side with the revision before's deck on this machine, one harmonics deck at ss_hot took 2.30 and
+1.88 times as long (30.1 against 13.1 s and 26.8 against 14.2 s of user time, two pairs). A
+clean-clone ``.ci/run`` with an empty HOME took 17.3 minutes on 8 cores and 123.3 CPU-minutes of user
+and system time, against 6.7 minutes and 47.9 CPU-minutes for the revision before in its own session,
+over the 100 CPU-minute budget. The harmonics bench's 165 runs take about 70% of it. Attempts:
+
+1. **KLU.** Every bench but noise uses ``.options klu`` (KLU breaks .noise). One harmonics deck ran
+   in 0.70 of its time with the same figures (h2 60.5138 mV both ways), and pair_dc, gain_ac and
+   startup at tt gave the same figures to the last printed digit. Kept.
+2. **Fewer bias devices.** The bias redrawn from 310 to 178 extracted devices, 0.68 of the time
+   ("Bias layout" above). Kept. A scratch copy with every parallel finger of the extracted bias
+   merged into one device came to the schematic's time, and one without the bias's 862 coupling
+   capacitors saved about 15%.
+3. **ngspice's device bypass** (``bypass=1``) saved 19% but moved h2 at ss_hot from 60.10 to
+   60.63 mV and the nominal h1 rejection by 18 dB, and **a 10 ps time step in place of 5 ps** saved
+   15% and moved h2 by 0.3%. Neither was taken.
+
+The budget stays missed and is listed in ``signoff/pending``. The bias's mirror rows at 80 um
+fingers where the units allow, and fewer coupling capacitors on its long net lines, are the next
+levers; no run was made of either.
 
 Datasheet
 ---------
@@ -1151,8 +1225,8 @@ testbench on the whole circuit and compares h2 at the output.
 We model the pair as two square-law devices with the body factor eta. Side 1 carries
 (1 + beta/2)*K*(Vov0 + vg1 - dVt/2 - (1+eta)*x)^2 and side 2 the same with the signs turned, each
 clipped at zero, and the two sum to the tail 2*K*Vov0^2. Matched and both on, this gives
-(1+eta)*x = Vov0 - sqrt(Vov0^2 - v^2/4) for a differential input v. Past |v| = sqrt(2)*Vov0 one device
-is off and the other carries the whole tail, so (1+eta)*x = |v|/2 - (sqrt(2) - 1)*Vov0. With an
+(1+eta)*x = Vov0 - sqrt(Vov0^2 - v^2/4) for a differential input v. Past abs(v) = sqrt(2)*Vov0 one device
+is off and the other carries the whole tail, so (1+eta)*x = abs(v)/2 - (sqrt(2) - 1)*Vov0. With an
 offset, a beta mismatch or a common-mode input, the current sum is solved by bisection at 1024 points
 of the period.
 
@@ -1177,7 +1251,7 @@ The parameters come from two block decks and the LO line of the harmonics testbe
        the LO common mode over 40 mV either side, 1/(1+eta). It includes the tail's output conductance.
    * - Vov0
      - the same deck, a least-squares fit of the exact shift to the DC sweep of the differential
-       input over |v| up to 0.2 V. It is an effective value that absorbs the short-channel departure
+       input over abs(v) up to 0.2 V. It is an effective value that absorbs the short-channel departure
        from the square law.
    * - LO at the gates
      - ``benches/model_chain.sp``, the whole circuit at its operating point, AC from the LO sources

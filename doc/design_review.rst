@@ -190,7 +190,9 @@ concern the macro, which is not assembled yet.
      - A gain stage with a quarter-size replica and a narrower M_cs, a higher cascode lift, and a
        tail law that cancels part of the resistor term left h2 at 53.4 mV at ss_hot. The second
        pass (E1 to E9) met the margin rows: 63.7 mV at ss_hot, 61.8 mV on the worst sample,
-       60.9 mV at 1.25 GHz and 58.9 mV at ss_lowrc_hot.
+       60.9 mV at 1.25 GHz and 58.9 mV at ss_lowrc_hot. With the buffer and the bias drawn as
+       well: 60.1 mV at ss_hot, 57.9 mV on the worst sample, 57.6 mV at 1.25 GHz and 55.6 mV at
+       ss_lowrc_hot.
      - rows ``h2_output_margin`` (60 mV), ``h2_band_top`` (55 mV at 1.25 GHz),
        ``h2_output_mismatch_margin`` (55 mV, 30 samples) and ``fundamental_rejection_margin``
        (25 dB, 30 samples) at every corner; ``make crossings`` (``doc/crossings.rst``), 7 of 7 at least

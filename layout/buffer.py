@@ -1,6 +1,6 @@
 import sys
 
-from sky130 import (DIFF, DNWELL, LI, LICON, M1, M2, M3, M4, M5, MCON, NPC, NSDM, NWELL, POLY, PSDM, Layout)
+from sky130 import (DIFF, DNWELL, M1, M2, M3, M4, M5, MCON, NSDM, NWELL, POLY, PSDM, Layout)
 
 SD = 0.28    # source and drain strip: a licon and 0.055 um to the gate each side, the least there is
 RING = 0.51    # p-well edge to the inner edge of the ring's n+ tap, centred in the n-well band
@@ -23,12 +23,7 @@ def nfet(x0, y0, width, length, fingers, drain_span=None):
     for finger in range(fingers):
         gx = x0 + SD + finger * pitch
         draw.rect(POLY, gx, y0 - 0.13, gx + length, bar)
-    draw.rect(POLY, x0, bar, x1, bar + 0.37)
-    draw.cuts(LICON, 0.17, 0.34, x0 + 0.1, bar + 0.1, x1 - 0.1, bar + 0.27)
-    draw.rect(NPC, x0 - 0.1, bar - 0.1, x1 + 0.1, bar + 0.47)
-    draw.rect(LI, x0 + 0.02, bar + 0.02, x1 - 0.02, bar + 0.35)
-    draw.cuts(MCON, 0.17, 0.36, x0 + 0.1, bar + 0.1, x1 - 0.1, bar + 0.27)
-    draw.rect(M1, x0, bar + 0.02, x1, bar + 0.35)
+    draw.gate_bar(x0, x1, bar)
 
     centres = []
     for strip in range(fingers + 1):

@@ -99,6 +99,15 @@ class Layout:
             self.rect(MCON, xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
             self.rect(M1, xc - 0.145, yc - 0.145, xc + 0.145, yc + 0.145)
 
+    def gate_bar(self, x0, x1, bar):
+        """A poly bar over a row of gates from x0 to x1, with licons, li, mcons and met1."""
+        self.rect(POLY, x0, bar, x1, bar + 0.37)
+        self.cuts(LICON, 0.17, 0.34, x0 + 0.1, bar + 0.1, x1 - 0.1, bar + 0.27)
+        self.rect(NPC, x0 - 0.1, bar - 0.1, x1 + 0.1, bar + 0.47)
+        self.rect(LI, x0 + 0.02, bar + 0.02, x1 - 0.02, bar + 0.35)
+        self.cuts(MCON, 0.17, 0.36, x0 + 0.1, bar + 0.1, x1 - 0.1, bar + 0.27)
+        self.rect(M1, x0, bar + 0.02, x1, bar + 0.35)
+
     def via1(self, x0, y0, x1, y1):
         """met1 to met2 over a box at least 0.32 um on a side."""
         self.cuts(VIA1, 0.15, 0.32, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085)

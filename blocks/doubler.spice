@@ -8,7 +8,8 @@ xbuffer drn out i_buf vdd vss buffer
 
 * BIAS OUTPUT METERS
 * 0 V sources carry the bias outputs' currents to the benches' operating points, since device probes
-* inside the drawn bias do not survive extraction.
+* inside the drawn bias do not survive extraction. They are measurement points, not circuit, and like
+* the wire loads below they must leave this netlist before LVS compares the macro with it.
 vmeter_core i_core_out i_core 0
 vmeter_gain i_gain_out i_gain 0
 vmeter_buf i_buf_out i_buf 0

@@ -16,13 +16,11 @@ vmeter_buf i_buf_out i_buf 0
 
 * WIRE LOADS
 * Estimates for the nets between blocks, with core, gain and buffer in one row, at 0.2 fF/um on
-* metal 2 and 3. The drawn core's own wiring, the LO lines to the pair included, comes from its extraction.
+* metal 2 and 3. Each block's own wiring, the LO lines to the pair included, comes from its extraction.
 cwire_src src vss 5f    ; 25 um of met3 from the core's src port to the gain stage
 cwire_drn drn vss 5f    ; 25 um of met3 from the gain stage's drn port to the buffer
 cwire_out out vss 10f
 
-* The follower's p-well to deep n-well junction less the extraction's share of it
-xwell out vdd vss buffer_well
 cwire_core i_core vss 20f
 cwire_gain i_gain vss 20f
 cwire_buf i_buf vss 20f
@@ -34,5 +32,9 @@ cwire_seg3 seg_en3 vss 10f
 cwire_seg4 seg_en4 vss 10f
 cwire_seg5 seg_en5 vss 10f
 cwire_seg6 seg_en6 vss 10f
+
+* WELL JUNCTION
+* The follower's p-well to deep n-well junction less the extraction's share of it
+xwell out vdd vss buffer_well
 
 .ends doubler

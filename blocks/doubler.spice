@@ -21,6 +21,8 @@ cwire_src src vss 5f    ; 25 um of met3 from the core's src port to the gain sta
 cwire_drn drn vss 5f    ; 25 um of met3 from the gain stage's drn port to the buffer
 cwire_out out vss 10f
 
+* The follower's p-well to deep n-well junction less the extraction's share of it
+xwell out vdd vss buffer_well
 cwire_core i_core vss 20f
 cwire_gain i_gain vss 20f
 cwire_buf i_buf vss 20f
@@ -32,9 +34,5 @@ cwire_seg3 seg_en3 vss 10f
 cwire_seg4 seg_en4 vss 10f
 cwire_seg5 seg_en5 vss 10f
 cwire_seg6 seg_en6 vss 10f
-
-* WELL JUNCTION
-* The follower's p-well to deep n-well junction less the extraction's share of it
-xwell out vdd vss buffer_well
 
 .ends doubler

@@ -100,7 +100,7 @@ The drawn blocks have their own configurations, each run on the block alone from
 | `signoff/core.toml` | h2 at src into the gain stage | at least 6.9 mV | 8.07 mV (ss_cold) | SIGNOFF PASS |
 | `signoff/core.toml` | systematic threshold difference from the drawn diffusion lengths | within 0.3 mV | 0.000 mV | |
 | `signoff/gain.toml` | gain at 2.4 GHz, gate to drain | at least 8 | 9.59 (ss_hot) | SIGNOFF PASS |
-| `signoff/buffer.toml` | gain at 2.4 GHz, drn to out into 100 fF, drn driven through R_L | at least 0.815 | 0.828 (ff_hot) | SIGNOFF PASS |
+| `signoff/buffer.toml` | gain at 2.4 GHz into 100 fF, from a drive that reaches drn through R_L to out | at least 0.815 | 0.828 (ff_hot) | SIGNOFF PASS |
 | `signoff/bias.toml` | largest difference of i_core, i_gain, i_buf and the supply current, extracted against schematic | at most 0.5% | 0.24% (ss_hot) | SIGNOFF PASS |
 
 Three planted faults are caught in the whole circuit's run: the start-up pull-up's gates drawn on bias_en in the bias's layout (bias_settling, 9 us, unsettled, at every corner), R_L drawn 4.73 um wide in the gain stage's layout (cascode_headroom, -14.0 mV at ff_hot), and the trim decode off by one code in the RTL (control_bench). Two layout faults are caught by LVS in the blocks' own runs: in the core, one finger's gate drawn to the other side's LO line (`signoff/core.toml`), and in the bias, the tail divider drawn in 19.06 um segments, both resistors 2.8% short with their ratio held (`signoff/bias.toml`).

@@ -1052,4 +1052,4 @@ These items are open in signoff/pending, which CI prints:
    * - ``layout-macro``
      - the doubler is not assembled as one macro yet: no layout/doubler.py and no signoff/macro.toml for its locked corners
    * - ``ci-cpu-time``
-     - a clean-clone .ci/run took 123.3 CPU-minutes (user and system) against at most 100, with all four analog blocks extracted in every whole-circuit run; one harmonics deck at ss_hot takes 2.1 times the revision before's (both run together); three recorded attempts: KLU (same figures, 0.7 of the time), the bias redrawn from 310 to 178 extracted devices (0.68), and ngspice's device bypass and a 10 ps time step (both move the figures, not taken), doc/design_notes.rst, "Simulation time"
+     - clean-clone .ci/run of this circuit took 100.3 CPU-minutes (user and system, 14.1 min on 8 cores) and, on a run of the same circuit in the same session, 123.3, against at most 100, with all four analog blocks extracted in every whole-circuit run; one harmonics deck at ss_hot takes 1.9 to 2.3 times the revision before's (both run together); three recorded attempts: KLU (same figures, 0.7 of the time), the bias redrawn from 310 to 178 extracted devices (0.68), and ngspice's device bypass and a 10 ps time step (both move the figures, not taken), doc/design_notes.rst, "Simulation time"

@@ -17,9 +17,7 @@ rlon lo_n_source lo_n 50
 .include $ROOT/benches/pins.inc
 
 * SOLVER
-* KLU takes the extracted netlists about 1.4 times faster than the default solver, with the same
-* figures. The noise bench keeps the default, since KLU breaks .noise.
-.options klu
+.include $ROOT/benches/solver.inc
 
 .control
 save v(out)

@@ -30,9 +30,7 @@ xref_casc casc_drain casc_gate casc_source 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.1
 .include $ROOT/benches/pins.inc
 
 * SOLVER
-* KLU takes the extracted netlists about 1.4 times faster than the default solver, with the same
-* figures. The noise bench keeps the default, since KLU breaks .noise.
-.options klu
+.include $ROOT/benches/solver.inc
 
 .control
 save v(xdut.drn) v(xdut.xgain.gate) v(xdut.src) v(xdut.xgain.mid)

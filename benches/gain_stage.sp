@@ -23,9 +23,7 @@ vsrc source 0 dc {0.25 + 0} ac 1
 rsrc source src 50
 
 * SOLVER
-* KLU takes the extracted netlists about 1.4 times faster than the default solver, with the same
-* figures. The noise bench keeps the default, since KLU breaks .noise.
-.options klu
+.include $ROOT/benches/solver.inc
 
 .control
 save v(drn) v(src) v(xdut.gate) v(xdut.mid) vgain_supply#branch

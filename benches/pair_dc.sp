@@ -26,9 +26,7 @@ etail_gate tail_gate 0 xdut.i_core 0 1
 xref_tail tail_drain tail_gate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * SOLVER
-* KLU takes the extracted netlists about 1.4 times faster than the default solver, with the same
-* figures. The noise bench keeps the default, since KLU breaks .noise.
-.options klu
+.include $ROOT/benches/solver.inc
 
 .control
 op

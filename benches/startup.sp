@@ -39,9 +39,7 @@ ebuf_drain buf_drain 0 xdut.i_buf 0 1
 xref_buf buf_drain bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=5.6 as=5.6 pd=40.28 ps=40.28
 
 * SOLVER
-* KLU takes the extracted netlists about 1.4 times faster than the default solver, with the same
-* figures. The noise bench keeps the default, since KLU breaks .noise.
-.options klu
+.include $ROOT/benches/solver.inc
 
 .control
 save i(vdd) @m.xref_core.msky130_fd_pr__pfet_01v8[id] @m.xref_gain.msky130_fd_pr__pfet_01v8[id] @m.xref_gaincore.msky130_fd_pr__pfet_01v8[id] @m.xref_gaintrack.msky130_fd_pr__pfet_01v8[id] @m.xref_buf.msky130_fd_pr__pfet_01v8[id]

@@ -993,7 +993,8 @@ sits left of the follower with R_b beside it, and C_s and R_top on the right.
   capacitors from that deck gave 0.84 dB for gb's (0.62 dB for the 10.6 fF of C_b's met3 plate to
   vss alone), 0.16 dB for out's and 0.14 dB for drn's. The gain stage's drain pole sits near
   2.4 GHz at ss_hot, so each fF on drn or gb costs about 0.06 dB. Three attempts followed, each
-  measured at ss_hot and tt with core, gain stage and buffer extracted:
+  measured at ss_hot and tt with core, gain stage and buffer extracted and the bias schematic, with
+  the well junction then stated as the kit's diode less a negative capacitor (below):
 
   .. list-table::
      :header-rows: 1

@@ -91,7 +91,7 @@ The margin rows leave room at the slow, hot end for the macro's wires; with all 
 
 The margin came from two places, measured first and then built (`doc/design_notes.rst`, "Margin, second pass"). The source node is bound by its capacitance at 2.4 GHz, so the pair went to 120/0.46 um a side, the same gate area per sigma of offset with 31% more tail at the same overdrive, funded by a follower sink of 0.75 mA in place of 1 mA. The drawn gain stage was attributed to its nodes against its floor and redrawn, and now loses 0.37 dB of h2 at ss_hot against its schematic (0.83 dB before), the core 0.14 dB (0.24 dB before). On that revision, with every block schematic, h2 at ss_hot was 67.5 mV, and with the core and the gain stage drawn 63.7 mV; in the model's fit at ss_hot src sat at 0.73 of its DC level at 2.4 GHz (0.64 before), the gain stage gave 9.34 against 12.53 at tt, and the follower passed 0.86. In that revision's run the worst rejection sample (sample 28 at ss_hot, 25.5 dB) carried the largest input-referred offset of the set, 1.77 mV, 2.6 sigma. With the bias and the buffer drawn the draws are a new set, and the worst is sample 26 at ss_hot, 26.7 dB.
 
-Drawing the buffer first cost 1.19 dB of h2 at ss_hot, mostly C_b's met3 plate on the follower's gate. C_b is now two stacked MIMs of 0.65 pF with the gate on the shared middle plate, and the follower is 35/0.18 um, whose shorter gate wiring and smaller p-well cost less than its lower gm: the drawn buffer now costs 0.41 dB there. The drawn bias first held 310 devices and doubled the whole circuit's simulation time; with 40 um mirror fingers it holds 178, and its 10/4 um multiplier fingers, in another bin of the kit's model, take 0.4 mV of h2 at ss_hot (`doc/design_notes.rst`, "Buffer and bias drawn").
+Drawing the buffer first cost 1.19 dB of h2 at ss_hot, mostly C_b's met3 plate on the follower's gate. C_b is now two stacked MIMs of 0.65 pF with the gate on the shared middle plate, and the follower is 35/0.18 um, whose shorter gate wiring and smaller p-well cost less than its lower gm: the drawn buffer now costs 0.67 dB of h2 there against its schematic (59.51 against 64.31 mV with the core and the gain stage drawn and the bias schematic, `signoff sim signoff/doubler.toml harmonics --corner ss_hot --samples 0`). The drawn bias first held 310 devices and doubled the whole circuit's simulation time; with 40 um mirror fingers it holds 178, and its 10/4 um multiplier fingers, in another bin of the kit's model, take 0.4 mV of h2 at ss_hot (`doc/design_notes.rst`, "Buffer and bias drawn").
 
 The drawn blocks have their own configurations, each run on the block alone from its extracted layout at the five corners, fed by the bias block's schematic and loaded by the next stage's (the bias's own row compares its extracted layout with its schematic):
 

@@ -496,7 +496,7 @@ Drawn block, bias
      - Netlist
    * - ``bias_output_difference``
 
-       largest difference of i_core, i_gain, i_buf and the supply current between the extracted bias and its schematic, at the live operating point into the loads that the outputs feed; the extraction carries capacitance only, so at DC the drawn devices and segments alone can differ, and 0.5% is half the mismatch spread of i_core (1.03% sigma at tt)
+       largest difference of i_core, i_gain, i_buf and the supply current between the extracted bias and its schematic, at the live operating point into the loads that the outputs feed; the extraction carries capacitance only, so at DC the drawn devices and segments alone can differ, and 0.5% is about half the mismatch spread of i_core (0.97% sigma over mean at tt, bias_match_core)
      - at most 0.5 %
      - 0.0114 %
      - 0.2388 %
@@ -520,7 +520,7 @@ Drawn block, buffer
      - Netlist
    * - ``buffer_2g4``
 
-       drn to out at 2.4 GHz on the extracted buffer into 100 fF with the well junction, drn driven through R_L as the kit's device with its own capacitance, i_buf from the bias block's schematic; the schematic gives 0.851 at ff_hot, its worst corner, and the extraction costs 0.22 dB there and 0.41 dB at ss_hot, most of it C_b's met3 plate on drn and the follower's gate wiring on gb (the bench also prints out over drn itself)
+       out over the drive at 2.4 GHz on the extracted buffer into 100 fF with the well junction, the drive reaching drn through R_L as the kit's device with its own capacitance, i_buf from the bias block's schematic; the schematic gives 0.851 at ff_hot, its worst corner, and the extraction costs 0.22 dB there and 0.41 dB at ss_hot, most of it C_b's met3 plate on drn and the follower's gate wiring on gb (the bench also prints out over drn itself)
      - at least 0.815
      - 0.855
      - 0.8285
@@ -1052,4 +1052,4 @@ These items are open in signoff/pending, which CI prints:
    * - ``layout-macro``
      - the doubler is not assembled as one macro yet: no layout/doubler.py and no signoff/macro.toml for its locked corners
    * - ``ci-cpu-time``
-     - clean-clone .ci/run of this circuit took 100.3 CPU-minutes (user and system, 14.1 min on 8 cores) and, on a run of the same circuit in the same session, 123.3, against at most 100, with all four analog blocks extracted in every whole-circuit run; one harmonics deck at ss_hot takes 1.9 to 2.3 times the revision before's (both run together); three recorded attempts: KLU (same figures, 0.7 of the time), the bias redrawn from 310 to 178 extracted devices (0.68), and ngspice's device bypass and a 10 ps time step (both move the figures, not taken), doc/design_notes.rst, "Simulation time"
+     - three clean-clone .ci/run runs of this circuit in one session took 123.3, 100.3 and 98.3 CPU-minutes (user and system; 17.3, 14.1 and 14.0 min on 8 cores; identical figures) against at most 100, so the budget is not held reliably, with all four analog blocks extracted in every whole-circuit run; one harmonics deck at ss_hot takes 1.9 to 2.3 times the revision before's (both run together); three recorded attempts: KLU (same figures, 0.7 of the time), the bias redrawn from 310 to 178 extracted devices (0.68), and ngspice's device bypass and a 10 ps time step (both move the figures, not taken), doc/design_notes.rst, "Simulation time"

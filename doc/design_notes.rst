@@ -1172,11 +1172,11 @@ Simulation time
 The extracted bias and buffer make each whole-circuit deck larger (2908 equations against 1848),
 with the same 5343 time points and about 14,400 iterations in a harmonics run at ss_hot. Run side by
 side with the revision before's deck on this machine, one harmonics deck at ss_hot took 2.30 and
-1.88 times as long (30.1 against 13.1 s and 26.8 against 14.2 s of user time, two pairs). Two
+1.88 times as long (30.1 against 13.1 s and 26.8 against 14.2 s of user time, two pairs). Three
 clean-clone ``.ci/run`` runs with an empty HOME on 8 cores, of the same circuit in one session, took
-17.3 minutes and 123.3 CPU-minutes of user and system time, then 14.1 minutes and 100.3
-CPU-minutes (the same figures in both), against 6.7 minutes and 47.9 CPU-minutes for the revision
-before in its own session, at or over the 100 CPU-minute budget. The harmonics bench's 165 runs take about 70% of it. Attempts:
+17.3, 14.1 and 14.0 minutes and 123.3, 100.3 and 98.3 CPU-minutes of user and system time (the same
+figures in all three), against 6.7 minutes and 47.9 CPU-minutes for the revision before in its own
+session, so the 100 CPU-minute budget is held on the last run only. The harmonics bench's 165 runs take about 70% of it. Attempts:
 
 1. **KLU.** Every bench but noise uses ``.options klu`` (KLU breaks .noise). One harmonics deck ran
    in 0.70 of its time with the same figures (h2 60.5138 mV both ways), and pair_dc, gain_ac and

@@ -107,7 +107,7 @@ Three planted faults are caught in the whole circuit's run: the start-up pull-up
 
 The phase-noise figure is a linear `.noise` estimate at the operating point. It misses the noise that the squaring folds onto the carrier. Doubling adds 6.02 dB to the LO's own phase noise, which the datasheet adds to this floor. The same circuit with every block as its schematic gives 86.0, 83.7, 67.3, 98.0 and 80.7 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (`signoff sim signoff/doubler.toml harmonics --schematic --samples 0`). A guard run (`make guard`) doubles every inter-block wire load on the four drawn blocks: h2 falls to 55.9 mV at ss_hot (0.63 dB under the sign-off) and stays at least 71.7 mV at the other corners, and at 1.25 GHz input it is 53.4 mV at ss_hot. The macro's wires between blocks will take about that from the 60 mV margin row, which now keeps 0.1 mV at ss_hot. At the crossings of the ranges (`make crossings`, `doc/crossings.rst`), with the four blocks drawn, the gain stage keeps a gain of at least 9.15 and at least 173 and 206 mV of headroom everywhere, and h2 stays at least 55.6 mV, the lowest at 1.62 V, hot, with slow devices and low resistors, where the tail's overdrive rises. With fast devices and high resistors the trim's code 0 takes sqrt(2)*Vov0 to 0.201 V, under the 0.21 V that the signed-off corners hold, as on the revisions before; it is listed. What is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints.
 
-The transient benches settle for 20 ns before their 8 input periods, and `lodoubler.spectrum` fits an offset, a ramp and a parabola with the tones. On the 30 samples at ss_hot of the revision before (core and gain stage drawn) the 20 ns runs gave h2 within 0.008 dB of 50 ns runs and h4 within 0.06 dB. The fundamental rejection agreed within 0.05 dB on the 24 samples under 50 dB and differed by up to 0.98 dB on three samples at 68 to 75 dB, outside the comparison's 0.5 dB bound, and h3, 60 to 110 dB under h2, differed by up to 19.8 dB (`make settling`, design notes). `make settling` was not rerun with the buffer and the bias drawn; with the drawn buffer alone, h2 at ss_hot moved 0.005 dB between 20 and 50 ns. Two clean-clone `.ci/run` runs with an empty HOME on 8 cores, of this circuit in one session, took 17.3 minutes and 123.3 CPU-minutes of user and system time, then 14.1 minutes and 100.3 CPU-minutes, with the same figures, at or over the 100 CPU-minute budget, against 6.7 minutes and 47.9 CPU-minutes for the revision before in an earlier session. Run side by side here, one harmonics deck at ss_hot took 2.30 and 1.88 times the revision before's (two pairs). The extracted bias and buffer make every whole-circuit deck larger; KLU and a bias redrawn with fewer devices took back part of it, and the miss is listed (design notes, "Simulation time").
+The transient benches settle for 20 ns before their 8 input periods, and `lodoubler.spectrum` fits an offset, a ramp and a parabola with the tones. On the 30 samples at ss_hot of the revision before (core and gain stage drawn) the 20 ns runs gave h2 within 0.008 dB of 50 ns runs and h4 within 0.06 dB. The fundamental rejection agreed within 0.05 dB on the 24 samples under 50 dB and differed by up to 0.98 dB on three samples at 68 to 75 dB, outside the comparison's 0.5 dB bound, and h3, 60 to 110 dB under h2, differed by up to 19.8 dB (`make settling`, design notes). `make settling` was not rerun with the buffer and the bias drawn; with the drawn buffer alone, h2 at ss_hot moved 0.005 dB between 20 and 50 ns. Three clean-clone `.ci/run` runs with an empty HOME on 8 cores, of this circuit in one session, took 17.3, 14.1 and 14.0 minutes and 123.3, 100.3 and 98.3 CPU-minutes of user and system time, with the same figures, so the 100 CPU-minute budget is held on the last run only, against 6.7 minutes and 47.9 CPU-minutes for the revision before in an earlier session. Run side by side here, one harmonics deck at ss_hot took 2.30 and 1.88 times the revision before's (two pairs). The extracted bias and buffer make every whole-circuit deck larger; KLU and a bias redrawn with fewer devices took back part of it, and the miss is listed (design notes, "Simulation time").
 
 ## Pins
 

@@ -113,7 +113,7 @@ The transient benches settle for 20 ns before their 8 input periods, and `lodoub
 
 | pin | direction | description |
 |---|---|---|
-| lo_p, lo_n | input | LO, 100 mV peak a side at 1.1 V common mode, from a balanced 100 Ohm source |
+| lo_p, lo_n | input | LO, a sine, 100 mV peak a side at 1.1 V common mode, from a balanced 100 Ohm source |
 | out | output | second harmonic, about 0.8 V DC at tt, into 100 fF |
 | pd | input | power-down, active high; every branch is off and the gate lines are pulled to their rails |
 | trim[2:0] | input | tail trim, code k turns on k of 7 switched tail units, each 1/36 of the tail at code 4; at tt it moves Vov0 by -7% to +5% and the output h2 by +0.6 to -0.5 dB, to centre the output level after test. 4 by default, and every row except the trim rows is judged at 4 |

@@ -967,7 +967,8 @@ that each error alone leaves.
 
 Every row holds for a sine LO. In the square law, a third harmonic of the LO mixes with its
 fundamental and adds to h4 at twice its level relative to the fundamental (6 dB over it): an LO
-third harmonic 35 dB under the fundamental fails ``h4_rejection`` at 0.8 GHz at ss_cold.
+third harmonic 35 dB under the fundamental fails ``h4_rejection`` at 0.8 GHz at ss_cold, trim code
+4, on the mismatch sample with the least h4 rejection, with the four blocks extracted.
 
 Phase noise
 -----------
@@ -1052,7 +1053,7 @@ These items are open in signoff/pending, which CI prints:
    * - ``crossings:spec:trim_ends_linear_range``
      - best 0.201 V at ff_highrc_hot code 0 (at least 0.21); ff_highrc_cold code 0 gives 0.2102 V and every other crossing and code 0.224 to 0.275 V (make crossings with all four blocks drawn, doc/crossings.rst); the tail law's process term puts ff with high resistors 15 mV under tt, and the revisions before gave 0.200 V
    * - ``datasheet-generator``
-     - lodoubler/datasheet.py with doc/datasheet.rst.in is 433 lines (295 and 138), against at most 322, a third of the 967-line generator it replaced; three recorded attempts (446, 491 and 428 lines, doc/design_notes.rst, "Datasheet") kept every content item and error case at 100 characters a line, and the 365 lines that are neither blank nor comment already exceed the bound
+     - lodoubler/datasheet.py with doc/datasheet.rst.in is 434 lines (295 and 139), against at most 322, a third of the 967-line generator it replaced; three recorded attempts (446, 491 and 428 lines, doc/design_notes.rst, "Datasheet") kept every content item and error case at 100 characters a line, and the 357 lines that are neither blank nor comment already exceed the bound
    * - ``layout-macro``
      - the doubler is not assembled as one macro yet: no layout/doubler.py and no signoff/macro.toml for its locked corners
    * - ``ci-cpu-time``

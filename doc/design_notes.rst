@@ -1209,8 +1209,8 @@ the file's name.
   rewrite for reading (one statement a line, at most 100 characters, one table macro) came to 491.
   A third pass dropped the input-change comparison, the per-corner budget branch and the spectrum's
   value labels, and read the corners from the decks instead of the limits file: 428 lines (295 and
-  133). The two files hold 361 lines that are neither blank nor comment, so the bound would take
-  content or error cases out. It stays listed in ``signoff/pending``.
+  133). The two files held 361 lines that are not blank, 352 that are neither blank nor comment,
+  so the bound would take content or error cases out. It stays listed in ``signoff/pending``.
 - **The rows' source.** No run output says which testbench a row comes from, so each row carries
   signoff's netlist label, and a testbench table lists which cells each testbench simulated from
   its layout and which from its schematic.
